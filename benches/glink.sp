@@ -13,8 +13,7 @@ Ineg 0 neg pwl(0 0 1u 1.29 2u 1.29 3u 0)
 Xneg 0 neg ground_link
 
 .control
-* Steps of 100 ns give the figures of 20 ns steps, in a quarter of the time with the link's many instances.
-tran 100n 82u
+tran 20n 82u
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

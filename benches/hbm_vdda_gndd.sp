@@ -52,8 +52,8 @@ save v(xout.vdda_pad) v(xout.vdda) v(xout.gnda) v(xout.gndd) v(xout.vddd)
 + v(xout.in) v(xout.xls.inb) v(xout.out) v(xout.outb) i(v.xout.vclamp)
 + v(xoutb.vdda_pad) v(xoutb.vdda) v(xoutb.gnda) v(xoutb.gndd) v(xoutb.vddd)
 + v(xoutb.in) v(xoutb.xls.inb) v(xoutb.out) v(xoutb.outb) i(v.xoutb.vclamp)
-* Steps are capped at 1 ns. The ground link's many instances make 0.1 ns steps take minutes
-* a corner, and 1 ns steps read the oxide voltage at most 20 mV higher.
+* Steps are capped at 1 ns. That reads the oxide voltage at most 5 mV above 0.1 ns steps,
+* in a fifth of the time.
 tran 0.1n 2u 0 1n
 set wr_singlescale
 set wr_vecnames

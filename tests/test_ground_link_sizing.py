@@ -1,22 +1,34 @@
 import re
 
+import numpy as np
 import pytest
 
+from mirail.measure import WaveformError
 from mirail.sizing import ground_link
 from mirail.sizing.ground_link import (
     CELL,
+    STRESS_STEPS,
     Size,
+    SweepError,
+    area_um2,
+    cell_size,
     cell_text,
     choose,
     link_subckt,
+    mesh,
+    mesh_um,
     read_table,
+    report_multiplier,
+    size_for,
+    stress_curves,
     tap_ohm,
     tap_resistance,
     write_table,
 )
 
 
-def row(width, leakage, voltage, length=2.0, fingers=1, instances=40):
+def row(width, leakage, voltage, length=2.0, fingers=1, finger=10.0):
+    instances = round(width / (fingers * finger))
     return {
         "width_um": width, "length_um": length, "fingers": fingers, "instances": instances,
         "finger_um": width / (fingers * instances), "tap_ohm": 0.02, "area_um2": 2e5,
@@ -35,6 +47,23 @@ def netlist(text):
     return lines
 
 
+def connections(text):
+    devices = {}
+    for line in netlist(text):
+        words = line.split()
+        if "sg13_hv_pmos" in words:
+            devices.setdefault(words[0].split("_")[0], set()).add(tuple(words[1:5]))
+    return devices
+
+
+# sizes
+
+def test_size_for_uses_fingers_of_10_um():
+    assert size_for(22000, 4.0, 1) == Size(22000, 4.0, 1, 2200)
+    assert size_for(10500, 2.0, 2) == Size(10500, 2.0, 2, 525)
+    assert size_for(10500, 2.0, 1, finger=5.0) == Size(10500, 2.0, 1, 2100)
+
+
 # tap resistance
 
 def test_tap_formula_gives_the_kit_default():
@@ -42,18 +71,28 @@ def test_tap_formula_gives_the_kit_default():
     assert tap_ohm(0.78, 0.78) == pytest.approx(262.8, rel=1e-3)
 
 
-def test_ring_alone_for_one_instance():
-    # 20 fingers of 475 um at L = 2 um: the ring's centre line is 1062 um long
-    assert tap_resistance(Size(9500, 2.0, 20, 1)) == pytest.approx(tap_ohm(2.0, 1061.8), rel=1e-6)
+def test_one_cell_of_the_mesh():
+    # 6.68 by 14 um outside, a 4.68 by 12 um hole: 37.36 um2 and 74.72 um of edge
+    size = Size(10, 2.0, 1, 1)
+    assert mesh(size) == (1, 1)
+    assert mesh_um(size) == pytest.approx((6.68, 14.0))
+    assert tap_resistance(size) == pytest.approx(8.744, rel=1e-3)
+    assert area_um2(size) == pytest.approx(4 * 6.68 * 14.0)
 
 
-def test_stripes_between_instances_lower_the_tap():
-    ring = tap_resistance(Size(9500, 2.0, 20, 1))
-    striped = tap_resistance(Size(9500, 2.0, 1, 40))
-    # 39 stripes of 237.5 um in parallel with the ring
-    stripes = tap_ohm(2.0, 237.5) / 39
-    assert striped < ring / 5
-    assert stripes / 2 < striped < stripes
+def test_more_cells_lower_the_tap():
+    # neighbours share their stripes, so 100 cells give between a 40th and a 100th of one
+    single = tap_resistance(Size(10, 2.0, 1, 1))
+    many = tap_resistance(Size(1000, 2.0, 1, 100))
+    assert single / 100 < many < single / 40
+
+
+def test_mesh_is_near_square_and_holds_every_instance():
+    size = Size(22000, 4.0, 1, 2200)
+    columns, rows = mesh(size)
+    width, height = mesh_um(size)
+    assert columns * rows >= 2200
+    assert 0.8 < width / height < 1.25
 
 
 # choice
@@ -64,9 +103,9 @@ def test_choose_takes_the_lowest_voltage_inside_the_leakage_margin():
 
 
 def test_choose_takes_the_smallest_link_near_the_lowest_voltage():
-    rows = [row(22000, 1.7, 4.24), row(10500, 1.7, 4.68), row(9500, 1.6, 4.93)]
-    rows[0]["area_um2"], rows[1]["area_um2"], rows[2]["area_um2"] = 7.8e5, 2.0e5, 1.8e5
-    assert choose(rows)["width_um"] == 10500
+    rows = [row(22000, 1.8, 4.13, length=4.0), row(16500, 1.79, 4.16, length=3.0), row(10500, 1.78, 4.35)]
+    rows[0]["area_um2"], rows[1]["area_um2"], rows[2]["area_um2"] = 9.1e5, 5.8e5, 3.2e5
+    assert choose(rows)["width_um"] == 16500
 
 
 def test_choose_judges_the_worse_polarity():
@@ -75,9 +114,11 @@ def test_choose_judges_the_worse_polarity():
     assert choose(rows)["width_um"] == 5000
 
 
-def test_choose_keeps_to_the_instance_budget():
-    rows = [row(9000, 1.7, 4.6, instances=80), row(9000, 1.7, 4.5, instances=160)]
-    assert choose(rows)["instances"] == 80
+def test_choose_keeps_to_the_card_range():
+    rows = [row(9000, 1.7, 4.5, finger=131.0), row(9000, 1.7, 4.8), row(9000, 1.7, 4.4, finger=0.2)]
+    assert choose(rows)["finger_um"] == 10.0
+    with pytest.raises(ValueError):
+        choose(rows[:1])
 
 
 def test_choose_refuses_when_every_row_leaks_too_much():
@@ -88,7 +129,7 @@ def test_choose_refuses_when_every_row_leaks_too_much():
 # table
 
 def test_table_round_trip(tmp_path):
-    rows = [row(5000, 1.0, 6.0), row(9000, 1.55, 4.8, fingers=2, instances=20)]
+    rows = [row(5000, 1.0, 6.0), row(9000, 1.55, 4.8, fingers=2)]
     path = tmp_path / "ground_link.csv"
     write_table(rows, path)
     assert read_table(path) == rows
@@ -113,45 +154,119 @@ def test_table_without_the_instance_column_is_refused(tmp_path):
 
 # netlist
 
-def test_link_subckt_writes_every_instance_and_tap():
-    text = link_subckt("link0", Size(1000, 0.4, 2, 5))
+def test_link_subckt_writes_each_device_once_with_the_kit_multiplier():
+    text = link_subckt("link0", Size(1000, 0.4, 2, 50))
     devices = [line for line in netlist(text) if "sg13_hv_pmos" in line]
     taps = [line for line in netlist(text) if "ntap1" in line]
-    assert len(devices) == 20 and len(taps) == 4
-    assert all("w=200u" in line and "l=0.4u" in line and "ng=2" in line for line in devices)
-    assert " m=" not in text
+    assert len(devices) == 4 and len(taps) == 4
+    assert all(line.endswith("w=20u l=0.4u ng=2 m=50") for line in devices)
     assert text.splitlines()[0] == ".subckt link0 gnda gndd" and text.splitlines()[-1] == ".ends link0"
 
 
+def test_link_subckt_repeats_the_instances_on_request():
+    text = link_subckt("link0", Size(1000, 0.4, 2, 50), repeat=True)
+    devices = [line for line in netlist(text) if "sg13_hv_pmos" in line]
+    assert len(devices) == 200
+    assert all(line.endswith("w=20u l=0.4u ng=2") for line in devices)
+    assert " m=" not in text
+
+
 def test_link_subckt_keeps_the_string_connections():
-    devices = {}
-    for line in netlist(link_subckt("link0", Size(1000, 0.4, 1, 3))):
-        words = line.split()
-        if "sg13_hv_pmos" in words:
-            devices.setdefault(words[0].split("_")[0], set()).add(tuple(words[1:5]))
-    assert devices == {
+    expected = {
         "XA1": {("mid_a", "mid_a", "gnda", "well_a1")},
         "XA2": {("gndd", "gndd", "mid_a", "well_a2")},
         "XB1": {("mid_b", "mid_b", "gndd", "well_b1")},
         "XB2": {("gnda", "gnda", "mid_b", "well_b2")},
     }
+    assert connections(link_subckt("link0", Size(30, 0.4, 1, 3))) == expected
+    assert connections(link_subckt("link0", Size(30, 0.4, 1, 3), repeat=True)) == expected
 
 
 def test_cell_matches_the_generator_for_its_own_size():
     text = CELL.read_text()
     assert "Generated by python3 -m mirail.sizing.ground_link" in text
     assert "hand-written" not in text.lower()
-    first = re.search(r"^XA1_1 .* w=(\S+)u l=(\S+)u ng=(\d+)", text, re.MULTILINE)
-    instances = len(re.findall(r"^XA1_\d+ ", text, re.MULTILINE))
-    width, length, fingers = float(first.group(1)), float(first.group(2)), int(first.group(3))
+    first = re.search(r"^XA1 .* w=(\S+)u l=(\S+)u ng=(\d+) m=(\d+)$", "\n".join(netlist(text)), re.MULTILINE)
+    width, length, fingers, instances = (float(first.group(1)), float(first.group(2)),
+                                         int(first.group(3)), int(first.group(4)))
     size = Size(width * instances, length, fingers, instances)
+    assert cell_size(text) == size
     assert netlist(text) == netlist(link_subckt("ground_link", size))
 
 
-def test_cell_text_marks_wide_fingers():
-    text = cell_text(row(9500, 1.6, 4.8, instances=40))
-    assert "outside the 0.3 to 10 um" in text
-    assert "outside" not in cell_text(row(400, 0.1, 9.0, instances=40))
+def test_cell_devices_are_inside_the_card():
+    for line in netlist(CELL.read_text()):
+        if "sg13_hv_pmos" in line:
+            width = float(re.search(r" w=(\S+)u", line).group(1))
+            fingers = int(re.search(r" ng=(\d+)", line).group(1))
+            assert 0.3 <= width / fingers <= 10.0
+            assert int(re.search(r" m=(\d+)", line).group(1)) >= 20
+
+
+def test_cell_text_refuses_fingers_outside_the_card():
+    with pytest.raises(ValueError, match="outside"):
+        cell_text(row(9500, 1.6, 4.8, finger=131.0))
+    assert "outside" not in cell_text(row(400, 0.1, 9.0))
+
+
+def test_cell_size_refuses_a_cell_without_multiplier():
+    with pytest.raises(ValueError):
+        cell_size("XA1_1 mid_a mid_a gnda well_a1 sg13_hv_pmos w=262.5u l=2u ng=2\n")
+
+
+# multiplier check
+
+def curves(pos, neg=None):
+    current = np.linspace(0, 1.29, STRESS_STEPS + 1)
+    neg = pos if neg is None else neg
+    return {"pos": (current, pos(current)), "neg": (current, neg(current))}
+
+
+def test_equal_forms_pass_the_multiplier_check(capsys):
+    form = curves(lambda amps: 2.0 + 1.6 * amps)
+    assert report_multiplier(Size(400, 4.0, 1, 40), {"multiplier": form, "instances": form}, "curves.csv")
+    assert "1.29 A: 4.06400 V with m, 4.06400 V as instances" in capsys.readouterr().out
+
+
+def test_forms_apart_by_1_mv_fail_the_multiplier_check():
+    # at 4 V the solver's tolerance is 0.41 mV
+    with_m = curves(lambda amps: 2.0 + 1.6 * amps)
+    separate = curves(lambda amps: 2.0 + 1.6 * amps, lambda amps: 2.001 + 1.6 * amps)
+    assert not report_multiplier(Size(400, 4.0, 1, 40), {"multiplier": with_m, "instances": separate}, "c.csv")
+
+
+def test_forms_over_different_currents_are_refused():
+    with_m = curves(lambda amps: 2.0 + amps)
+    current, voltage = with_m["pos"]
+    shifted = {"pos": (current * 0.5, voltage), "neg": with_m["neg"]}
+    with pytest.raises(SweepError):
+        report_multiplier(Size(400, 4.0, 1, 40), {"multiplier": with_m, "instances": shifted}, "c.csv")
+
+
+def write_curve(path, sign, points=STRESS_STEPS + 1, stop=1.29, name=None):
+    lines = [f" i-sweep        {name or f'v({sign})'}"]
+    for amps in np.linspace(0, stop, points):
+        lines.append(f" {amps:.7e}  {2 + amps:.7e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_stress_curves_read_both_polarities(tmp_path):
+    for sign in ("pos", "neg"):
+        write_curve(tmp_path / f"stress_{sign}.dat", sign)
+    read = stress_curves(tmp_path)
+    assert read["neg"][1][-1] == pytest.approx(3.29)
+    assert len(read["pos"][0]) == STRESS_STEPS + 1
+
+
+@pytest.mark.parametrize("fault", ["short", "wrong column", "missing"])
+def test_stress_curves_refuse_a_bad_sweep(tmp_path, fault):
+    write_curve(tmp_path / "stress_pos.dat", "pos")
+    if fault == "short":
+        write_curve(tmp_path / "stress_neg.dat", "neg", points=60, stop=0.6)
+    elif fault == "wrong column":
+        write_curve(tmp_path / "stress_neg.dat", "neg", name="v(pos)")
+    with pytest.raises((SweepError, WaveformError)):
+        stress_curves(tmp_path)
 
 
 # failures
@@ -160,6 +275,15 @@ def test_sweep_fails_without_the_kit(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert ground_link.main(["--out", str(tmp_path / "table.csv")]) != 0
     assert not (tmp_path / "table.csv").exists()
+
+
+def test_multiplier_check_fails_without_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert ground_link.main(["--check-multiplier", "20"]) != 0
+
+
+def test_multiplier_check_needs_two_instances():
+    assert ground_link.main(["--check-multiplier", "1"]) != 0
 
 
 def test_missing_table_fails(tmp_path):

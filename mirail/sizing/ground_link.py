@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import os
 import re
 import subprocess
@@ -9,7 +10,10 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy as np
+
 from mirail.measure import MeasurementError, WaveformError, average, read_waveform
+from mirail.measure import read_table as read_columns
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = ROOT / "cells" / "ground_link.spice"
@@ -22,12 +26,8 @@ OFFSET_V = 0.3
 STRESS_A = 1.29
 VOLTAGE_TARGET_V = 3.5
 
-# Each instance is a PSP device with its own body network, and the HBM and glink benches
-# slow down in proportion. At 80 instances a device both stay under a minute a corner.
-MAX_INSTANCES = 80
-
-# Area buys little voltage near the best row, so we take the smallest link within this of it.
-VOLTAGE_SLACK_V = 0.5
+# Rows this close to the lowest link voltage count as equal, and the smallest of them is taken.
+VOLTAGE_SLACK_V = 0.05
 
 # corners
 LEAK_CORNER = "ff_hot"
@@ -49,16 +49,18 @@ class Size(NamedTuple):
     instances: int
 
 
-# sweep grid: widths bracketing the leakage limit at each length, then fingers and instances a device
-WIDTHS_UM = {2.0: (9500, 10500), 3.0: (14250, 15750), 4.0: (20000, 21000, 22000)}
-SPLITS = ((1, 20), (1, 40), (2, 40), (1, 80))
-GRID = [Size(width, length, fingers, instances)
-        for length, widths in WIDTHS_UM.items() for width in widths for fingers, instances in SPLITS]
-GRID += [
-    Size(9500, 2.0, 20, 1),
-    Size(21000, 4.0, 1, 160),
-    Size(21000, 4.0, 27, 80),
-]
+def size_for(width_um, length_um, fingers, finger=MODEL_FINGER_UM[1]):
+    """The size nearest width_um made of instances of the given number of fingers, each finger um wide."""
+    instances = max(1, round(width_um / (fingers * finger)))
+    return Size(instances * fingers * finger, length_um, fingers, instances)
+
+
+# sweep grid: widths bracketing the leakage limit at each length, instances of one or two fingers
+WIDTHS_UM = {2.0: (10000, 10500, 11000), 3.0: (15500, 16000, 16500), 4.0: (21000, 22000, 23000),
+             5.0: (26000, 27500, 29000)}
+GRID = [size_for(width, length, fingers)
+        for length, widths in WIDTHS_UM.items() for width in widths for fingers in (1, 2)]
+GRID += [size_for(10500, 2.0, 1, finger=5.0)]
 
 # leakage record
 EDGE_S = 1e-6
@@ -68,12 +70,21 @@ SETTLE_TOLERANCE = 0.02
 
 # stress sweep
 STRESS_STEPS = 129
+CHECK_CURRENTS_A = (0.1, 0.5, STRESS_A)
+CHECK_CORNER = "ss_cold"
 
-# drawn geometry of the devices and their n-well taps
+# Multiplier check: the two forms may differ by the solver's reltol on the voltage plus 10 uV,
+# because each DC point converges only that far.
+MULTIPLIER_RELTOL = 1e-4
+MULTIPLIER_ABSTOL_V = 1e-5
+
+# Drawn geometry of the devices and their n-well taps. Every instance sits in its own cell of an
+# n+ tap mesh, rows of instances across the fingers with a stripe on every side.
 END_DIFFUSION_UM = 0.34
 INNER_DIFFUSION_UM = 0.38
 TAP_GAP_UM = 1.0
-TAP_WIDTH_UM = 2.0
+# the least width NBL.a allows for an ntap1
+TAP_WIDTH_UM = 1.0
 
 COLUMNS = ["width_um", "length_um", "fingers", "instances", "finger_um", "tap_ohm", "area_um2",
            "ileak_pos_ua", "ileak_neg_ua", "vlink_pos_v", "vlink_neg_v", "vlink_corner"]
@@ -98,41 +109,71 @@ class SweepError(Exception):
     """A simulation of the sweep failed or gave no figure."""
 
 
+def tap_siemens(area_um2, perimeter_um):
+    """Conductance of the kit's ntap1 from the area and perimeter of its n+ tap."""
+    return area_um2 * 1e-12 / 9.8e-10 + perimeter_um * 1e-6 / 9.8e-4
+
+
 def tap_ohm(width_um, length_um):
-    """The kit's ntap1 resistance of a tap of w by l, from its area and perimeter."""
-    area_m2 = width_um * length_um * 1e-12
-    perimeter_m = 2 * (width_um + length_um) * 1e-6
-    return 1.0 / (area_m2 / 9.8e-10 + perimeter_m / 9.8e-4)
+    """The kit's ntap1 resistance of a tap of w by l."""
+    return 1.0 / tap_siemens(width_um * length_um, 2 * (width_um + length_um))
 
 
 def finger_um(size):
     return size.width_um / (size.fingers * size.instances)
 
 
-def array_um(size):
-    """Length of one device's row of instances across the fingers, tap stripes included."""
-    instance = size.fingers * size.length_um + (size.fingers - 1) * INNER_DIFFUSION_UM + 2 * END_DIFFUSION_UM
-    stripe = 2 * TAP_GAP_UM + TAP_WIDTH_UM
-    return size.instances * instance + (size.instances - 1) * stripe
+def in_model_range(size):
+    low, high = MODEL_FINGER_UM
+    return low - 1e-9 <= finger_um(size) <= high + 1e-9
+
+
+def instance_um(size):
+    """Extent of one instance across its fingers, end diffusions included."""
+    return size.fingers * size.length_um + (size.fingers - 1) * INNER_DIFFUSION_UM + 2 * END_DIFFUSION_UM
+
+
+def pitches_um(size):
+    clearance = 2 * TAP_GAP_UM + TAP_WIDTH_UM
+    return instance_um(size) + clearance, finger_um(size) + clearance
+
+
+def mesh(size):
+    """Columns and rows of one device's tap mesh, laid out near square."""
+    across, along = pitches_um(size)
+    columns = min(size.instances, max(1, round(math.sqrt(size.instances * along / across))))
+    rows = math.ceil(size.instances / columns)
+    return columns, rows
+
+
+def mesh_um(size):
+    """Outer width and height of one device's tap mesh."""
+    across, along = pitches_um(size)
+    columns, rows = mesh(size)
+    return columns * across + TAP_WIDTH_UM, rows * along + TAP_WIDTH_UM
 
 
 def tap_resistance(size):
-    """ntap1 resistance of one well: a ring around the row and a stripe between neighbouring instances."""
-    side_um = 2 * TAP_GAP_UM + TAP_WIDTH_UM
-    ring_um = 2 * (array_um(size) + side_um) + 2 * (finger_um(size) + side_um)
-    conductance = 1 / tap_ohm(TAP_WIDTH_UM, ring_um)
-    conductance += (size.instances - 1) / tap_ohm(TAP_WIDTH_UM, finger_um(size))
-    return 1 / conductance
+    """ntap1 resistance of one device's tap mesh, from its n+ area and perimeter."""
+    across, along = pitches_um(size)
+    columns, rows = mesh(size)
+    width, height = mesh_um(size)
+    hole_width, hole_height = across - TAP_WIDTH_UM, along - TAP_WIDTH_UM
+    holes = columns * rows
+    area = width * height - holes * hole_width * hole_height
+    perimeter = 2 * (width + height) + holes * 2 * (hole_width + hole_height)
+    return 1.0 / tap_siemens(area, perimeter)
 
 
 def area_um2(size):
-    """Area of the four wells to the outer edges of their tap rings."""
-    outside_um = 2 * (TAP_GAP_UM + TAP_WIDTH_UM)
-    return 4 * (array_um(size) + outside_um) * (finger_um(size) + outside_um)
+    """Area of the four wells to the outer edges of their tap meshes."""
+    width, height = mesh_um(size)
+    return 4 * width * height
 
 
-def link_subckt(name, size, notes=None):
-    """The link as a subcircuit, every device written out as its instances."""
+def link_subckt(name, size, notes=None, repeat=False):
+    """The link as a subcircuit, each device as one line with the kit's multiplier m, or with
+    repeat as that many separate instances."""
     notes = notes or {}
     width = size.width_um / size.instances
     tap = tap_resistance(size)
@@ -140,13 +181,17 @@ def link_subckt(name, size, notes=None):
     for device, drain, source, tie in DEVICES:
         lines.append("")
         lines.append(f"* {device}, {DEVICE_NOTES[device]}")
-        for index in range(1, size.instances + 1):
-            line = (f"X{device}_{index} {drain} {drain} {source} well_{device.lower()} sg13_hv_pmos "
-                    f"w={width:g}u l={size.length_um:g}u ng={size.fingers:d}")
-            if index == 1 and device in notes:
+        shape = f"sg13_hv_pmos w={width:g}u l={size.length_um:g}u ng={size.fingers:d}"
+        well = f"well_{device.lower()}"
+        if repeat:
+            for index in range(1, size.instances + 1):
+                lines.append(f"X{device}_{index} {drain} {drain} {source} {well} {shape}")
+        else:
+            line = f"X{device} {drain} {drain} {source} {well} {shape} m={size.instances:d}"
+            if device in notes:
                 line += f" $ {notes[device]}"
             lines.append(line)
-        tap_line = f"XT{device} well_{device.lower()} {tie} ntap1 R={tap:.4g}"
+        tap_line = f"XT{device} {well} {tie} ntap1 R={tap:.4g}"
         if "tap" in notes:
             tap_line += f" $ {notes['tap']}"
         lines.append(tap_line)
@@ -164,14 +209,18 @@ def split_words(size):
 def cell_text(row):
     """cells/ground_link.spice for a table row, with the reasons for its size beside the devices."""
     size = size_of(row)
+    low, high = MODEL_FINGER_UM
+    if not in_model_range(size):
+        raise ValueError(f"fingers of {finger_um(size):.4g} um lie outside the {low:g} to {high:g} um "
+                         f"range of the model card")
+    columns, rows = mesh(size)
     notes = {
         "A1": (f"{size.width_um:g} um at L = {size.length_um:g} um: {leakage_of(row):.4g} uA at "
                f"{LEAK_CORNER}, inside {LEAK_LIMIT_UA * LEAK_MARGIN:g} uA, long L lowers the leakage a square"),
-        "B1": (f"{split_words(size)} give {voltage_of(row):.3g} V at {STRESS_A:g} A "
-               f"({row['vlink_corner']}), more would slow the benches"),
-        "tap": "ring and stripes, well to own source",
+        "B1": (f"{split_words(size)} of {finger_um(size):g} um give {voltage_of(row):.3g} V at "
+               f"{STRESS_A:g} A ({row['vlink_corner']}), the lowest inside the leakage margin"),
+        "tap": f"mesh of {columns} by {rows} cells, well to own source",
     }
-    low, high = MODEL_FINGER_UM
     header = [
         "* Ground link between GNDA and GNDD",
         "* Generated by python3 -m mirail.sizing.ground_link --cell from the sweep's choice;",
@@ -179,13 +228,11 @@ def cell_text(row):
         "*",
         "* The kit's PSP body network puts 5000 L / W + 0.001 ng / W ohm behind the drain junction",
         "* of every instance, and its junction turns linear above 2.45 mA a finger. Each device is",
-        f"* therefore {split_words(size)} with fingers of {finger_um(size):g} um, in one n-well with",
-        "* an n+ tap stripe 2 um wide between neighbours inside a ring 1 um clear of the active area",
-        f"* ({tap_resistance(size):.3g} ohm by the kit's ntap1 formula).",
-    ]
-    if not low <= finger_um(size) <= high:
-        header.append(f"* The fingers lie outside the {low:g} to {high:g} um width range of the model card.")
-    header += [
+        f"* therefore {split_words(size)} with fingers of {finger_um(size):g} um, each instance in",
+        f"* its own cell of an n+ tap mesh ({TAP_WIDTH_UM:g} um stripes {TAP_GAP_UM:g} um clear of the active area,",
+        f"* {tap_resistance(size):.3g} ohm by the kit's ntap1 formula).",
+        "* The instances are written with the kit's own m, which gives the same DC curve as",
+        "* separate instances (python3 -m mirail.sizing.ground_link --check-multiplier).",
         "* Leave as and ad unset so that the kit computes the junction areas from w and ng.",
         "",
     ]
@@ -240,7 +287,7 @@ def leakage_deck(size, corner):
         "Vsense src gnda 0",
         "Xlink gnda 0 link",
         ".control",
-        f"tran 100n {stop:g}",
+        f"tran 20n {stop:g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
@@ -251,23 +298,28 @@ def leakage_deck(size, corner):
     return deck + "\n", stop
 
 
-def stress_deck(size, corner):
+def stress_deck(size, corner, repeat=False):
     # Sweep the current in DC rather than ramp it in time. Above about 12 V the two devices of a
     # string stop sharing the voltage evenly, and a transient run then often stops on a timestep too small.
     step = STRESS_A / STRESS_STEPS
     deck = "\n".join([
         f"ground link at {STRESS_A:g} A, {corner}",
         model_lines(corner),
-        link_subckt("link", size),
+        link_subckt("link", size, repeat=repeat),
         "Ipos 0 pos dc 0",
         "Xpos pos 0 link",
         "Ineg 0 neg dc 0",
         "Xneg 0 neg link",
         ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
         f"dc Ipos 0 {STRESS_A:g} {step:g}",
         f"meas dc vlink_pos find v(pos) at={STRESS_A:g}",
+        "wrdata stress_pos.dat v(pos)",
         f"dc Ineg 0 {STRESS_A:g} {step:g}",
         f"meas dc vlink_neg find v(neg) at={STRESS_A:g}",
+        "wrdata stress_neg.dat v(neg)",
         ".endc",
         ".end",
     ])
@@ -324,6 +376,73 @@ def measure_stress(folder):
     return figures
 
 
+def stress_curves(folder):
+    """Current and link voltage of each polarity's DC sweep."""
+    curves = {}
+    for sign in ("pos", "neg"):
+        header, data = read_columns(folder / f"stress_{sign}.dat", "i-sweep")
+        if [name.lower() for name in header] != ["i-sweep", f"v({sign})"]:
+            raise SweepError(f"{folder}: stress_{sign}.dat has columns {' '.join(header)}")
+        if len(data) != STRESS_STEPS + 1 or abs(data[-1, 0] - STRESS_A) > 1e-6 * STRESS_A:
+            raise SweepError(f"{folder}: stress_{sign}.dat does not run from 0 to {STRESS_A:g} A "
+                             f"in {STRESS_STEPS} steps")
+        curves[sign] = (data[:, 0], data[:, 1])
+    return curves
+
+
+def cell_size(text):
+    """The size written in a cell of the generator's form."""
+    found = re.search(r"^XA1 .* w=(\S+)u l=(\S+)u ng=(\d+) m=(\d+)", text, re.MULTILINE)
+    if not found:
+        raise ValueError("no XA1 line with w, l, ng and m in the cell")
+    width, length, fingers, instances = (float(found.group(1)), float(found.group(2)),
+                                         int(found.group(3)), int(found.group(4)))
+    return Size(width * instances, length, fingers, instances)
+
+
+def check_multiplier(instances, scratch=SCRATCH):
+    """DC sweeps of the link with each device as one line with m = instances and as that many
+    separate instances, of the cell's own instance shape. Returns the two forms' curves."""
+    shape = cell_size(CELL.read_text())
+    size = Size(shape.width_um / shape.instances * instances, shape.length_um, shape.fingers, instances)
+    curves = {}
+    for form, repeat in (("multiplier", False), ("instances", True)):
+        folder = Path(scratch) / f"multiplier_{instances}" / form
+        run_ngspice(folder, "stress", stress_deck(size, CHECK_CORNER, repeat=repeat))
+        curves[form] = stress_curves(folder)
+
+    table = Path(scratch) / f"multiplier_{instances}" / "curves.csv"
+    with table.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["current_a", "pos_m_v", "pos_instances_v", "neg_m_v", "neg_instances_v"])
+        current = curves["multiplier"]["pos"][0]
+        for index, amps in enumerate(current):
+            writer.writerow([f"{amps:.6g}"] + [f"{curves[form][sign][1][index]:.7g}"
+                                               for sign in ("pos", "neg") for form in ("multiplier", "instances")])
+    return size, curves, table
+
+
+def report_multiplier(size, curves, table):
+    """Prints both forms at a few currents. True if they agree within the solver's tolerance."""
+    print(f"multiplier check at {CHECK_CORNER}: {split_words(size)} of {finger_um(size):g} um at "
+          f"L = {size.length_um:g} um, m = {size.instances} against {size.instances} instances")
+    worst, excess = 0.0, 0.0
+    for sign in ("pos", "neg"):
+        current, with_m = curves["multiplier"][sign]
+        other_current, separate = curves["instances"][sign]
+        if len(current) != len(other_current) or abs(current - other_current).max() > 1e-9:
+            raise SweepError("the two forms were swept over different currents")
+        difference = abs(with_m - separate)
+        allowed_v = MULTIPLIER_RELTOL * np.maximum(abs(with_m), abs(separate)) + MULTIPLIER_ABSTOL_V
+        worst = max(worst, float(difference.max()))
+        excess = max(excess, float((difference - allowed_v).max()))
+        for amps in CHECK_CURRENTS_A:
+            print(f"  {sign} {amps:g} A: {np.interp(amps, current, with_m):.5f} V with m, "
+                  f"{np.interp(amps, current, separate):.5f} V as instances")
+    print(f"  largest difference over both curves {worst:.3g} V, curves in {table}")
+    return excess <= 0
+
+
 def sweep(grid=GRID, scratch=SCRATCH):
     rows = []
     for index, size in enumerate(grid):
@@ -368,16 +487,17 @@ def voltage_of(row):
 
 
 def allowed(row):
-    return leakage_of(row) <= LEAK_LIMIT_UA * LEAK_MARGIN and int(row["instances"]) <= MAX_INSTANCES
+    return leakage_of(row) <= LEAK_LIMIT_UA * LEAK_MARGIN and in_model_range(size_of(row))
 
 
 def choose(rows):
-    """The smallest row inside the leakage margin and the instance budget whose link voltage
+    """The smallest row inside the leakage margin and the card's finger range whose link voltage
     is within VOLTAGE_SLACK_V of the lowest."""
     candidates = [row for row in rows if allowed(row)]
     if not candidates:
-        raise ValueError(f"no row leaks {LEAK_LIMIT_UA * LEAK_MARGIN:g} uA or less "
-                         f"with {MAX_INSTANCES} instances a device or fewer")
+        low, high = MODEL_FINGER_UM
+        raise ValueError(f"no row with fingers of {low:g} to {high:g} um leaks "
+                         f"{LEAK_LIMIT_UA * LEAK_MARGIN:g} uA or less")
     lowest = min(map(voltage_of, candidates))
     near = [row for row in candidates if voltage_of(row) <= lowest + VOLTAGE_SLACK_V]
     return dict(min(near, key=lambda row: (row["area_um2"], voltage_of(row))))
@@ -423,32 +543,29 @@ def describe(row):
 
 def report(rows, chosen):
     limit = LEAK_LIMIT_UA * LEAK_MARGIN
-    inside = [row for row in rows if leakage_of(row) <= limit]
+    inside = [row for row in rows if allowed(row)]
     print(f"chosen: {describe(chosen)}")
     print(f"  the smallest link inside {limit:g} uA within {VOLTAGE_SLACK_V:g} V of the lowest link voltage")
 
     # length and area
     for length in sorted({row["length_um"] for row in rows}):
-        family = [row for row in inside if row["length_um"] == length and allowed(row)]
+        family = [row for row in inside if row["length_um"] == length]
         if family:
             print(f"  best at L = {length:g} um: {describe(min(family, key=voltage_of))}")
         else:
             print(f"  no row at L = {length:g} um leaks {limit:g} uA or less")
 
-    # instances, at the chosen width and length
-    same = [row for row in inside
+    # fingers an instance, at the chosen width and length
+    same = [row for row in rows
             if row["width_um"] == chosen["width_um"] and row["length_um"] == chosen["length_um"]]
-    for row in sorted(same, key=lambda row: (row["instances"], row["fingers"])):
-        note = "" if allowed(row) else f", over the budget of {MAX_INSTANCES} instances"
-        print(f"  {split_words(size_of(row))}: {voltage_of(row):.3g} V{note}")
+    for row in sorted(same, key=lambda row: (row["fingers"], row["finger_um"])):
+        print(f"  {split_words(size_of(row))} of {row['finger_um']:.3g} um: {voltage_of(row):.3g} V, "
+              f"{leakage_of(row):.3g} uA, {row['area_um2'] / 1e6:.3g} mm2")
 
-    # fingers inside the model's range
-    low, high = MODEL_FINGER_UM
-    ranged = [row for row in inside if low <= row["finger_um"] <= high and allowed(row)]
-    if ranged:
-        print(f"  best with fingers of {low:g} to {high:g} um: {describe(min(ranged, key=voltage_of))}")
-    else:
-        print(f"  no row inside {limit:g} uA has fingers of {low:g} to {high:g} um")
+    outside = [row for row in rows if not in_model_range(size_of(row))]
+    if outside:
+        low, high = MODEL_FINGER_UM
+        print(f"  {len(outside)} rows have fingers outside {low:g} to {high:g} um and were not considered")
 
     if voltage_of(chosen) > VOLTAGE_TARGET_V:
         print(f"  no row inside {limit:g} uA reaches the {VOLTAGE_TARGET_V:g} V target at {STRESS_A:g} A")
@@ -459,7 +576,24 @@ def main(argv=None):
     parser.add_argument("--out", default=str(TABLE), help="CSV table to write, or to read with --from-table")
     parser.add_argument("--from-table", action="store_true", help="read the table instead of sweeping")
     parser.add_argument("--cell", action="store_true", help=f"write the chosen size to {CELL}")
+    parser.add_argument("--check-multiplier", type=int, metavar="N",
+                        help="compare m = N with N instances of the cell's own instance shape")
     options = parser.parse_args(argv)
+
+    if options.check_multiplier is not None:
+        if options.check_multiplier < 2:
+            print("ground link multiplier check: N must be 2 or more", file=sys.stderr)
+            return 1
+        try:
+            same = report_multiplier(*check_multiplier(options.check_multiplier))
+        except (SweepError, WaveformError, ValueError, OSError) as error:
+            print(f"ground link multiplier check: {error}", file=sys.stderr)
+            return 1
+        if not same:
+            print(f"ground link multiplier check: m = {options.check_multiplier} differs from "
+                  f"{options.check_multiplier} instances by more than the solver's tolerance", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         if options.from_table:
@@ -469,13 +603,14 @@ def main(argv=None):
             write_table(rows, options.out)
             print(f"wrote {options.out} ({len(rows)} rows)")
         chosen = choose(rows)
+        text = cell_text(chosen)
     except (SweepError, WaveformError, MeasurementError, ValueError, OSError) as error:
         print(f"ground link sweep: {error}", file=sys.stderr)
         return 1
     report(rows, chosen)
 
     if options.cell:
-        CELL.write_text(cell_text(chosen))
+        CELL.write_text(text)
         print(f"wrote {CELL}")
     return 0
 

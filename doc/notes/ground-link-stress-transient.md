@@ -8,10 +8,10 @@ Every failing row was one whose link passes about 12 V on the way to 1.29 A. The
 
 ## Fix
 
-The sweep now takes the stress point from a DC sweep of the current source in 129 steps, which gives the same voltages as the transient where both run (21.05 V for that row) and completes on every row. The glink bench keeps its current ramp in time. It runs at every corner with the chosen link, which stays below 4.7 V at 1.29 A.
+The sweep now takes the stress point from a DC sweep of the current source in 129 steps, which gives the same voltages as the transient where both run (21.05 V for that row) and completes on every row. The glink bench keeps its current ramp in time. It runs at every corner with the chosen link, which stays below 4.2 V at 1.29 A.
 
 ## Step size
 
-The link is written as tens of instances a device (40 in the chosen cell), and every step of a transient evaluates every one of them for each copy of the link. The glink bench and the sweep's leakage run therefore take 100 ns steps instead of 20 ns. The holds are flat and the edges take 1 us, and for a trial link of 21000 um at L = 4 um the glink figures came out the same to five digits with either step (1.7149 uA at ff_hot, 4.3395 V at ss_cold), while a corner took 16 to 19 s instead of 64 to 70 s.
+While the link was written as tens of separate instances a device, the glink bench and the sweep's leakage run took 100 ns steps and the hbm_vdda_gndd bench capped its steps at 1 ns, because every step evaluated every instance. Each device is now one line with the kit's multiplier (ground-link-multiplier.md), so a copy of the link is four PSP devices.
 
-The hbm_vdda_gndd bench caps its steps at 1 ns instead of the 0.1 ns of hbm_vdda_gnda. With a link of 320 instances, 0.1 ns steps took about 200 s a corner and 1 ns steps 21 to 29 s. The coarser steps read the worst oxide voltage 20 mV higher at ss_cold (6.328 V against 6.308 V) and 15 mV higher at ss_hot (6.316 V against 6.301 V), so the error is small and on the safe side.
+The glink bench and the sweep's leakage run are back at 20 ns steps, and glink takes about 2 s a corner with the same figures as 100 ns steps (1.7983 uA at ff_hot, 4.1328 V at ss_cold). The hbm_vdda_gndd bench keeps its 1 ns cap, which now saves time on the rest of the circuit. With 0.1 ns steps a corner took 26 s instead of 4 to 6 s, and the worst oxide voltage came out at most 4 mV lower (6.2253 V against 6.2295 V at ss_cold), so the cap errs on the safe side.
