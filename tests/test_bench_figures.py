@@ -1,3 +1,6 @@
+import re
+import shutil
+
 import numpy as np
 import pytest
 
@@ -98,31 +101,71 @@ def test_ramp_truncated(tmp_path):
         ramp.measure(tmp_path)
 
 
-# release with the supply on
+# release with the supply on, stiff and inductive copies
 
-def recovery_wave(tmp_path, late_spike=4e-6, released=True):
-    time = grid((0, 40e-6, 0.05e-6))
-    on = [(0, 0), (0.1e-6, 1.0), (4.9e-6, 1.0), (5e-6, 1e-9), (15e-6, 1e-9)] if released else [(0, 0), (0.1e-6, 1.0), (15e-6, 1.0)]
-    clamp = shape(time, on + [(15.05e-6, 0.5), (15.5e-6, 1e-9), (29.95e-6, 3e-7),
-                              (30e-6, late_spike), (30.05e-6, 3e-7), (40e-6, 3e-7)])
-    pad = shape(time, [(0, 0), (0.1e-6, 3.6), (15e-6, 3.6), (15.05e-6, 4.9), (15.5e-6, 3.6), (40e-6, 3.6)])
-    write(tmp_path / "recovery.dat", time, {"v(vdda_pad)": pad, "i(vclamp)": clamp})
+RELEASE_AT_20_UA = 0.1 * (1 - 20e-6) / (1 - 1e-9)
 
 
-def test_recovery_figures(tmp_path):
-    recovery_wave(tmp_path)
-    figures = recovery.measure(tmp_path)
+def recovery_case(tmp_path, cases, name):
+    shutil.copy(cases / f"recovery_{name}.dat", tmp_path / "recovery.dat")
+    return tmp_path
+
+
+def test_recovery_stiff_copy_worse(tmp_path, cases):
+    figures = recovery.measure(recovery_case(tmp_path, cases, "stiff_worse"))
     assert figures["iclamp_after_10us_ua"] == pytest.approx(4.0)
+    assert figures["iclamp_after_10us_stiff_ua"] == pytest.approx(4.0)
+    assert figures["iclamp_after_10us_inductive_ua"] == pytest.approx(2.5)
+    assert figures["worse_release_inductive"] == 0.0
     assert figures["stress_iclamp_peak_a"] == pytest.approx(0.5)
     assert figures["stress_peak_v"] == pytest.approx(4.9)
-    assert figures["switch_on_release_us"] == pytest.approx(4.9 + 0.1 * (1 - 20e-6) / (1 - 1e-9), rel=1e-6)
+    assert figures["switch_on_release_us"] == pytest.approx(4.9 + RELEASE_AT_20_UA, rel=1e-6)
 
 
-def test_recovery_clamp_still_on_before_the_stress(tmp_path):
-    recovery_wave(tmp_path, released=False)
-    figures = recovery.measure(tmp_path)
+def test_recovery_inductive_copy_worse(tmp_path, cases):
+    figures = recovery.measure(recovery_case(tmp_path, cases, "inductive_worse"))
+    assert figures["iclamp_after_10us_ua"] == pytest.approx(9.0)
+    assert figures["iclamp_after_10us_stiff_ua"] == pytest.approx(4.0)
+    assert figures["iclamp_after_10us_inductive_ua"] == pytest.approx(9.0)
+    assert figures["worse_release_inductive"] == 1.0
+    assert figures["switch_on_release_us"] == pytest.approx(5.9 + RELEASE_AT_20_UA, rel=1e-6)
+
+
+def test_recovery_powered_stress(tmp_path, cases):
+    figures = recovery.measure(recovery_case(tmp_path, cases, "inductive_worse"))
+    assert figures["powered_peak_v"] == pytest.approx(6.2)
+    assert figures["powered_iclamp_peak_a"] == pytest.approx(1.25)
+    # clamp 1.25 (t - 1) / 9 A against half of 0.13 t A, t in ns from the stress
+    assert figures["powered_turn_on_ns"] == pytest.approx((1.25 / 9) / (1.25 / 9 - 0.065), rel=1e-6)
+
+
+def test_recovery_clamp_still_on_before_the_stress(tmp_path, cases):
+    figures = recovery.measure(recovery_case(tmp_path, cases, "held_on"))
     assert figures["switch_on_released"] == 0.0
     assert "switch_on_release_us" not in figures
+
+
+@pytest.mark.parametrize("column", ["i(v.xlead.vclamp)", "i(vhbml)", "v(stiff_pad)"])
+def test_recovery_missing_column(tmp_path, cases, column):
+    path = recovery_case(tmp_path, cases, "inductive_worse") / "recovery.dat"
+    path.write_text(path.read_text().replace(column, "v(other)", 1))
+    with pytest.raises(WaveformError, match=re.escape(column)):
+        recovery.measure(tmp_path)
+
+
+def test_recovery_turn_on_needs_the_clamp(tmp_path, cases):
+    path = recovery_case(tmp_path, cases, "inductive_worse") / "recovery.dat"
+    header, *rows = path.read_text().splitlines(keepends=True)
+    index = header.split().index("i(v.xlead.vclamp)")
+    kept = []
+    for row in rows:
+        fields = row.split()
+        if float(fields[0]) > 15e-6:
+            fields[index] = f"{min(float(fields[index]), 1e-3):.10e}"
+        kept.append(" ".join(fields) + "\n")
+    path.write_text(header + "".join(kept))
+    with pytest.raises(MeasurementError, match="no rise crossing"):
+        recovery.measure(tmp_path)
 
 
 # standby

@@ -12,11 +12,20 @@ S = 2j * np.pi * FREQUENCY
 CLEAN_LOG = "Note: Source stepping completed\nNo. of Data Rows : 81\n"
 
 
-def run_folder(tmp_path, cases, name, log=CLEAN_LOG):
-    shutil.copy(cases / f"loop_{name}.dat", tmp_path / "loop.dat")
+def sweep_folder(tmp_path, cases, points, log=CLEAN_LOG):
+    """A run folder with one case a detector voltage; points are (vdet, case, rail, array share)."""
+    lines = ["vdet rail array_share"]
+    for vdet, name, rail, share in points:
+        shutil.copy(cases / f"loop_{name}.dat", tmp_path / f"loop_{vdet}.dat")
+        lines.append(f"{vdet} {rail} {share}")
+    (tmp_path / "loop_sweep.txt").write_text("\n".join(lines) + "\n")
     if log is not None:
         (tmp_path / "run.log").write_text(log)
     return tmp_path
+
+
+def run_folder(tmp_path, cases, name, log=CLEAN_LOG):
+    return sweep_folder(tmp_path, cases, [("1.0", name, 1.65, 0.95)], log)
 
 
 def degrees_atan(ratio):
@@ -123,7 +132,7 @@ def test_minimum_phase_of_a_stable_loop():
 
 def test_garbled_file_fails(tmp_path, cases):
     folder = run_folder(tmp_path, cases, "two_pole")
-    path = folder / "loop.dat"
+    path = folder / "loop_1.0.dat"
     lines = path.read_text().splitlines(keepends=True)
     lines[5] = lines[5].replace("e-0", "e-x", 1)
     path.write_text("".join(lines))
@@ -133,7 +142,7 @@ def test_garbled_file_fails(tmp_path, cases):
 
 def test_truncated_file_fails(tmp_path, cases):
     folder = run_folder(tmp_path, cases, "two_pole")
-    path = folder / "loop.dat"
+    path = folder / "loop_1.0.dat"
     path.write_text(path.read_text()[:-40])
     with pytest.raises(WaveformError, match="truncated"):
         loop.measure(folder)
@@ -141,7 +150,7 @@ def test_truncated_file_fails(tmp_path, cases):
 
 def test_transient_header_fails(tmp_path, cases):
     folder = run_folder(tmp_path, cases, "two_pole")
-    path = folder / "loop.dat"
+    path = folder / "loop_1.0.dat"
     path.write_text(path.read_text().replace("frequency", "time     ", 1))
     with pytest.raises(WaveformError, match="not frequency"):
         loop.measure(folder)
@@ -149,16 +158,17 @@ def test_transient_header_fails(tmp_path, cases):
 
 def test_missing_vector_fails(tmp_path, cases):
     folder = run_folder(tmp_path, cases, "two_pole")
-    path = folder / "loop.dat"
+    path = folder / "loop_1.0.dat"
     path.write_text(path.read_text().replace("i_iinj", "i_other"))
     with pytest.raises(WaveformError, match="i_iinj"):
         loop.measure(folder)
 
 
-def test_missing_file_fails(tmp_path):
-    (tmp_path / "run.log").write_text(CLEAN_LOG)
+def test_missing_file_fails(tmp_path, cases):
+    folder = run_folder(tmp_path, cases, "two_pole")
+    (folder / "loop_1.0.dat").unlink()
     with pytest.raises(WaveformError, match="no such waveform file"):
-        loop.measure(tmp_path)
+        loop.measure(folder)
 
 
 def test_missing_log_fails(tmp_path, cases):
@@ -170,3 +180,87 @@ def test_transient_operating_point_fails(tmp_path, cases):
     log = "Warning: source stepping failed\nNote: Transient op started\n"
     with pytest.raises(MeasurementError, match="transient"):
         loop.measure(run_folder(tmp_path, cases, "two_pole", log=log))
+
+
+# detector sweep
+
+
+SINGLE_POLE_MARGIN = 180 - degrees_atan(math.sqrt(1000**2 - 1))
+
+
+RAIL = {"0.6": 1.15, "2.0": 2.75}
+
+
+@pytest.mark.parametrize("worse", ["0.6", "2.0"])
+def test_worst_point_of_the_sweep(tmp_path, cases, worse):
+    better = "2.0" if worse == "0.6" else "0.6"
+    points = [(worse, "two_pole", RAIL[worse], 0.9), (better, "single_pole", RAIL[better], 0.9)]
+    figures = loop.measure(sweep_folder(tmp_path, cases, points))
+    _, margin = two_pole_answer()
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.05)
+    assert figures["worst_vdet_v"] == float(worse)
+    assert figures["worst_rail_v"] == RAIL[worse]
+    assert figures["gate_loop_points"] == 2
+    assert figures[f"phase_margin_at_{int(float(worse) * 1000)}mv_deg"] == pytest.approx(margin, abs=0.05)
+    assert figures[f"phase_margin_at_{int(float(better) * 1000)}mv_deg"] == pytest.approx(SINGLE_POLE_MARGIN, abs=0.05)
+
+
+def test_point_without_a_gate_loop_is_left_out(tmp_path, cases):
+    # inv3 carries 90% of the tail and |T| stays below 1
+    points = [("1.0", "single_pole", 1.65, 0.95), ("3.2", "below_unity", 4.0, 0.1)]
+    figures = loop.measure(sweep_folder(tmp_path, cases, points))
+    assert figures["gate_loop_points"] == 1
+    assert figures["phase_margin_deg"] == pytest.approx(SINGLE_POLE_MARGIN, abs=0.05)
+    assert "phase_margin_at_3200mv_deg" not in figures
+
+
+def test_no_gain_where_mn_carries_the_tail_fails(tmp_path, cases):
+    points = [("1.0", "single_pole", 1.65, 0.95), ("1.6", "below_unity", 2.3, 0.75)]
+    with pytest.raises(MeasurementError, match="det at 1.6 V.*stays below 1"):
+        loop.measure(sweep_folder(tmp_path, cases, points))
+
+
+def test_margin_is_judged_even_where_inv3_carries_the_tail(tmp_path, cases):
+    points = [("1.0", "single_pole", 1.65, 0.95), ("2.8", "three_pole", 3.6, 0.1)]
+    figures = loop.measure(sweep_folder(tmp_path, cases, points))
+    assert figures["worst_vdet_v"] == 2.8
+    assert figures["phase_margin_deg"] < 0
+
+
+def test_sweep_without_a_gate_loop_fails(tmp_path, cases):
+    points = [("3.2", "below_unity", 4.0, 0.1)]
+    with pytest.raises(MeasurementError, match="no point"):
+        loop.measure(sweep_folder(tmp_path, cases, points))
+
+
+def test_false_operating_point_fails(tmp_path, cases):
+    points = [("1.0", "single_pole", 1.65, 0.95), ("2.4", "single_pole", -5.97, -60.98)]
+    with pytest.raises(MeasurementError, match="det at 2.4 V settled with the rail at -5.97 V"):
+        loop.measure(sweep_folder(tmp_path, cases, points))
+
+
+def test_listed_point_without_its_file_fails(tmp_path, cases):
+    folder = sweep_folder(tmp_path, cases, [("1.0", "single_pole", 1.65, 0.95), ("2.0", "two_pole", 2.75, 0.6)])
+    (folder / "loop_2.0.dat").unlink()
+    with pytest.raises(WaveformError, match="loop_2.0.dat: no such waveform file"):
+        loop.measure(folder)
+
+
+def test_missing_sweep_list_fails(tmp_path, cases):
+    folder = run_folder(tmp_path, cases, "single_pole")
+    (folder / "loop_sweep.txt").unlink()
+    with pytest.raises(WaveformError, match="no detector sweep list"):
+        loop.measure(folder)
+
+
+@pytest.mark.parametrize("text", [
+    "vdet rail\n1.0 1.65\n",
+    "vdet rail array_share\n1.0 1.65\n",
+    "vdet rail array_share\n1.0 1.65 nan\n",
+    "vdet rail array_share\n",
+])
+def test_garbled_sweep_list_fails(tmp_path, cases, text):
+    folder = run_folder(tmp_path, cases, "single_pole")
+    (folder / "loop_sweep.txt").write_text(text)
+    with pytest.raises(WaveformError):
+        loop.measure(folder)

@@ -1,12 +1,19 @@
-"""Figures of the loop bench: loop gain of the tail regulation loop by Tian's method, and its phase margin."""
+"""Figures of the loop bench: loop gain of the tail regulation loop by Tian's method, and its worst phase margin over the detector sweep."""
 
 from pathlib import Path
 
 import numpy as np
 
-from mirail.measure import MeasurementError, WaveformError, read_table
+from mirail.measure import NUMBER, MeasurementError, WaveformError, read_table
 
 COLUMNS = ["v_vinj", "i_vinj", "v_iinj", "i_iinj"]
+
+# detector voltages of the sweep, the rail at each and Mn's share of the tail, one loop_VDET.dat a point
+SWEEP = "loop_sweep.txt"
+SWEEP_HEADER = ["vdet", "rail", "array_share"]
+
+# below this share of the tail in Mn, a point may have no loop through the gate
+GATE_LOOP_SHARE = 0.5
 
 # A phase this far ahead of the minimum-phase value means poles in the right half-plane.
 RHP_LEAD_DEG = 90.0
@@ -106,21 +113,79 @@ def phase_margin(frequency, gain):
     return float(margins[worst]), float(crossings[worst])
 
 
+def read_sweep(folder):
+    """Points of the detector sweep as the deck wrote them: (label, vdet, rail, array share)."""
+    path = Path(folder) / SWEEP
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no detector sweep list") from None
+    if not lines or lines[0].split() != SWEEP_HEADER:
+        raise WaveformError(f"{path}: no header '{' '.join(SWEEP_HEADER)}'")
+
+    points = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(SWEEP_HEADER) or not all(NUMBER.fullmatch(field) for field in fields):
+            raise WaveformError(f"{path}: line {number} is not {', '.join(SWEEP_HEADER)}: '{line}'")
+        label = fields[0]
+        vdet, rail, share = (float(field) for field in fields)
+
+        # The loop holds the rail at det over the first stage's ratio, which is below 1.
+        if not rail > vdet:
+            raise MeasurementError(
+                f"{path}: det at {label} V settled with the rail at {rail:g} V, not above det, "
+                "so the operating point is not the regulating one")
+        points.append((label, vdet, rail, share))
+    if not points:
+        raise WaveformError(f"{path}: the sweep has no points")
+    return points
+
+
+def point_gain(folder, label):
+    frequency, columns = read_ac(Path(folder) / f"loop_{label}.dat", COLUMNS)
+    return frequency, tian_loop_gain(*(columns[name] for name in COLUMNS))
+
+
 def measure(folder):
     folder = Path(folder)
 
-    # operating point
+    # operating points
     log = folder / "run.log"
     if not log.is_file():
         raise WaveformError(f"{log}: no simulator log, so the operating point cannot be checked")
     if "transient op" in log.read_text(encoding="utf-8", errors="replace").lower():
-        raise MeasurementError(f"{log}: the operating point fell back to a transient one")
+        raise MeasurementError(f"{log}: an operating point fell back to a transient one")
 
-    frequency, columns = read_ac(folder / "loop.dat", COLUMNS)
-    gain = tian_loop_gain(*(columns[name] for name in COLUMNS))
-    margin, crossing = phase_margin(frequency, gain)
-    return {
+    # margin at each detector voltage
+    results = {}
+    for label, vdet, rail, share in read_sweep(folder):
+        frequency, gain = point_gain(folder, label)
+
+        # Where the driver's own inv3 carries most of the tail, the gate sits below Mn's
+        # threshold and no loop closes through it. Such a point is left out only if |T|
+        # stays below 1 there, since a margin that can be read is always judged.
+        if share < GATE_LOOP_SHARE and np.max(np.abs(gain)) < 1:
+            continue
+        try:
+            margin, crossing = phase_margin(frequency, gain)
+        except MeasurementError as error:
+            raise MeasurementError(f"det at {label} V: {error}") from None
+        results[vdet] = (rail, margin, crossing, float(20 * np.log10(np.abs(gain[0]))))
+    if not results:
+        raise MeasurementError(f"{folder}: no point of the sweep has a loop through the gate")
+
+    # the worst point
+    worst_vdet = min(results, key=lambda vdet: results[vdet][1])
+    rail, margin, crossing, dc_gain = results[worst_vdet]
+    figures = {
         "phase_margin_deg": margin,
+        "worst_vdet_v": worst_vdet,
+        "worst_rail_v": rail,
         "unity_gain_hz": crossing,
-        "dc_loop_gain_db": float(20 * np.log10(np.abs(gain[0]))),
+        "dc_loop_gain_db": dc_gain,
+        "gate_loop_points": float(len(results)),
     }
+    for vdet, (_, margin, _, _) in sorted(results.items()):
+        figures[f"phase_margin_at_{round(vdet * 1000)}mv_deg"] = margin
+    return figures

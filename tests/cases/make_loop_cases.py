@@ -29,11 +29,16 @@ def three_pole(s):
     return 1000 / (1 + s / (2 * np.pi * 1e6)) ** 3
 
 
+def below_unity(s):
+    return 0.3 / (1 + s / (2 * np.pi * 1e5))
+
+
 CASES = {
     "single_pole": (single_pole, False),
     "two_pole": (two_pole, False),
     "two_pole_reversed": (two_pole, True),
     "three_pole": (three_pole, False),
+    "below_unity": (below_unity, False),
 }
 
 

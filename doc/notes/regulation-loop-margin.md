@@ -8,4 +8,12 @@ The chain has no dominant pole. Its own supply current forms a second shunt path
 
 ## Fix
 
-A 1 pF MIM capacitor from n1 to n2 splits the poles and leaves one real dominant pole near 2 MHz. The margin is 61 to 72 deg at 30 mA and 300 mA at every corner (loop bench, schematic), and the unpowered 2 kV peak moves by 7 mV. Note that inv1 cannot slew n1 against this capacitor within a powered stress, so a 2 kV stress on a 3.6 V supply no longer fires the clamp. The supply then takes the stress current and the pad peaks at 4.89 V (recovery bench). A supply switched on in 10 ns still fires the clamp, which releases 3.7 to 8.3 us later.
+A 1 pF MIM capacitor from n1 to n2 splits the poles and leaves one real dominant pole near 2 MHz. The margin is 61 to 72 deg at 30 mA and 300 mA at every corner (loop bench, schematic), and the unpowered 2 kV peak moves by 7 mV. inv1 cannot slew n1 against this capacitor within a powered stress, which the fast trigger of doc/notes/powered-stress-trigger.md answers.
+
+## Margin over the detector's range
+
+Those figures held det at 1.0 V. During a release after switch-on det crosses the whole range in which the chain is linear, so the loop bench now sweeps det from 0.5 to 3.6 V at each tail current and keeps the worst margin. With the capacitor alone the worst was 32.4 deg at ss_hot, 30 mA and det = 1.6 V (36.7 deg at 300 mA, det = 2.0 V), where the capacitor's right half-plane zero falls inside the loop's band.
+
+A 455 ohm rppd in series with the capacitor moves that zero out. The worst margin over the sweep is now 49.0 deg (ss_cold, 300 mA, det = 2.4 V), and 49.0 to 59.7 deg over the four corners and both tail currents (schematic, `signoff sim signoff/mirail.toml loop --corner tt,ss_cold,ss_hot,ff_hot --schematic`).
+
+The sweep also met a false operating point: at ss_hot and 30 mA the first plain Newton iteration settled with the rail near -6 V and amperes in the array. The bench goes straight to gmin stepping (`.option noopiter`), and the post rejects any point whose rail settles below det; it leaves out only a point where Mn carries less than half of the tail and the loop gain stays below 1 at every frequency, so no loop closes through the gate, and prints how many points it judged (`gate_loop_points`).
