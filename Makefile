@@ -30,21 +30,37 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # 2 kV stress at the typical corner, with its plot
-hbm: setup
+hbm: setup folded
 	signoff sim signoff/mirail.toml hbm_vdda_gnda --corner tt --samples 0
 	$(VENV)/bin/python -m mirail.plot hbm $(HBM_RUN)/hbm_vdda_gnda.dat doc/hbm_vdda_gnda_tt.png
 
 test: pytest signoff
 
-pytest: setup
+pytest: setup gds
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup
+signoff: setup gds folded
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# the drawn core from the kit's PCells, with doc/esd_clamp_layout.png
+GDS := build/gds/esd_clamp.gds
+FOLDED := build/extracted/esd_clamp_folded.spice
+
+gds: $(GDS)
+
+$(GDS): $(VENV)/.done layout/esd_clamp.py layout/devices.py cells/esd_driver.spice
+	$(VENV)/bin/python layout/esd_clamp.py
+
+# Magic's netlist of the core with its fingers folded back into the schematic's instances
+folded: $(FOLDED)
+
+$(FOLDED): $(GDS) mirail/fold.py cells/esd_clamp.spice cells/esd_detector.spice cells/esd_driver.spice cells/esd_array.spice
+	signoff extract -D folded= signoff/esd_clamp.toml
+	$(VENV)/bin/python -m mirail.fold cells/esd_clamp.spice build/extracted/esd_clamp.spice $@
 
 # device tables and the sizes the netlists carry
 tables: setup

@@ -41,11 +41,13 @@ XMN31 vdda gate gnda body sg13_hv_nmos w=150u l=0.45u ng=15
 XMN32 vdda gate gnda body sg13_hv_nmos w=150u l=0.45u ng=15
 
 * body
-* Spreading resistance from five 100 um body stripes to the GNDA guard ring 45 um away,
-* 50 ohm cm substrate (rho / (pi L) ln(2d / w)).
-XRSUB body gnda ptap1 R=1212
-
-* estimated wire loads
-XCGATE gate gnda cparasitic c=0.5p $ gate bus fed from both ends along the array
-XCBODY body gnda cparasitic c=0.2p $ body stripes and their strap
+* Spreading resistance from the seven drawn body stripes (0.6 um by 50.8 um at a 12 um pitch
+* between the rows) to the GNDA guard ring (1 um wide, 4.5 um beyond the stripes' ends and
+* 14.3 um beyond the outer stripes), 50 ohm cm. We solved the half-space by surface panels
+* (0.25 by 0.2 um on the stripes, 0.5 by 0.5 um on the ring, both equipotential, zero net
+* current); it gives 4.37 kohm, and 4.40 kohm with panels twice as coarse. The stripes shadow
+* each other, so they act as about two stripes, not seven. The inner n-well ring between the
+* stripes and the guard ring is shallow and is left out. LVS reads ptap1 as a wire and Magic
+* joins body to GNDA through the substrate, so the extracted core has no body lift.
+XRSUB body gnda ptap1 R=4370
 .ends esd_array

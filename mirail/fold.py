@@ -1,0 +1,225 @@
+"""Folds the fingers that Magic extracts one by one back into the schematic's MOS instances.
+
+Magic writes every finger of a multi-finger transistor as its own device, and a 2 us stress on
+hundreds of separate PSP instances runs for minutes. We regroup the fingers by model, length,
+gate, bulk and the pair of source/drain nets, check that their total width equals that of the
+schematic instances with the same connections, and write those instances (same w, ng and
+grouping) with Magic's junction areas shared out by width. Every other device and every
+capacitance of Magic's netlist is kept as it is.
+"""
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+MOS = re.compile(r"sg13_(hv|lv)_[np]mos$")
+WIRES = {"ptap1", "ntap1"}  # LVS reads these as wires
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class FoldError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip().lower())
+    if not match:
+        raise FoldError(f"not a number: {text}")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def lines_of(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def split_instance(line):
+    """(name, nodes, cell, parameters) of an X line."""
+    words = line.split()
+    positional = [word for word in words[1:] if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    return words[0], positional[:-1], positional[-1], parameters
+
+
+def read_subcircuits(path, seen=None):
+    """{name: (ports, [instance lines])} from a file and the files it includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise FoldError(f"no such netlist: {path}")
+    found = {}
+    current = None
+    for line in lines_of(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include":
+            found.update(read_subcircuits(path.parent / words[1].strip("'\"")))
+        elif keyword == ".subckt":
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            found[current][1].append(line)
+    return found
+
+
+def flatten(subcircuits, top):
+    """The top cell's leaf instances as (flat name, nodes, cell, parameters), nets named x1_n as signoff names them."""
+    if top not in subcircuits:
+        raise FoldError(f"no subcircuit {top}")
+    leaves = []
+
+    def walk(cell, prefix, binding):
+        for line in subcircuits[cell][1]:
+            name, nodes, child, parameters = split_instance(line)
+            nodes = [binding.get(node, f"{prefix}{node}") for node in nodes]
+            if child in subcircuits:
+                ports = subcircuits[child][0]
+                if len(ports) != len(nodes):
+                    raise FoldError(f"{name}: {len(nodes)} nodes for the {len(ports)} ports of {child}")
+                walk(child, f"{prefix}{name.lower()}_", dict(zip(ports, nodes)))
+            else:
+                leaves.append((f"{prefix}{name.lower()}", nodes, child, parameters))
+
+    walk(top, "", {port: port for port in subcircuits[top][0]})
+    return leaves
+
+
+def merge_wires(leaves):
+    """Maps every net to one name after joining the nets that ptap1 and ntap1 tie."""
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for _, nodes, cell, _ in leaves:
+        if cell in WIRES:
+            first, second = find(nodes[0]), find(nodes[1])
+            if first != second:
+                parent[max(first, second)] = min(first, second)
+    return find
+
+
+def key_of(model, nodes, parameters, net):
+    drain, gate, source, bulk = (net(node) for node in nodes)
+    return model, round(number(parameters["l"]) * 1e9), gate, bulk, tuple(sorted((drain, source)))
+
+
+def fold(schematic, extracted, top):
+    """Text of the folded netlist."""
+    leaves = flatten(read_subcircuits(schematic), top)
+    net = merge_wires(leaves)
+    wanted = defaultdict(list)
+    for name, nodes, cell, parameters in leaves:
+        if MOS.match(cell):
+            wanted[key_of(cell, nodes, parameters, net)].append((name, [net(node) for node in nodes], cell, parameters))
+    if not wanted:
+        raise FoldError(f"{schematic}: no MOS instance under {top}")
+
+    text = Path(extracted).read_text() if Path(extracted).is_file() else None
+    if text is None:
+        raise FoldError(f"no such netlist: {extracted}")
+    if not re.search(rf"^\.subckt\s+{re.escape(top)}\b", text, re.M | re.I):
+        raise FoldError(f"{extracted}: no subcircuit {top}")
+    fingers = defaultdict(list)
+    kept = []
+    for line in lines_of(text):
+        if line.lower().startswith("x"):
+            name, nodes, cell, parameters = split_instance(line)
+            if MOS.match(cell):
+                if len(nodes) != 4:
+                    raise FoldError(f"{name}: a MOS needs four nodes")
+                fingers[key_of(cell, nodes, parameters, lambda node: net(node))].append((nodes, parameters))
+                continue
+        kept.append(line)
+
+    # name each schematic net as the extracted netlist does; ptap1 joins body to gnda, say
+    present = {node for line in lines_of(text) if line.lower().startswith(("x", "c", "r"))
+               for node in split_instance(line)[1]} | set(re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*)$", text, re.M | re.I)[1].split())
+    members = defaultdict(set)
+    for _, nodes, _, _ in leaves:
+        for node in nodes:
+            members[net(node)].add(node)
+    ports = read_subcircuits(schematic)[top][0]
+
+    def extracted_name(node):
+        names = members[net(node)] & present
+        if len(names) > 1:
+            names = names & set(ports) or names
+        if len(names) != 1:
+            raise FoldError(f"net {node} is {'absent from' if not names else 'ambiguous in'} the extracted netlist")
+        return names.pop()
+
+    for key in fingers:
+        if key not in wanted:
+            raise FoldError(f"extracted {key[0]} with gate {key[2]}, bulk {key[3]} and {key[4]} has no schematic instance")
+    folded = []
+    for key, instances in wanted.items():
+        if key not in fingers:
+            raise FoldError(f"{instances[0][0]} has no extracted finger with gate {key[2]}, bulk {key[3]} and {key[4]}")
+        drawn = sum(number(parameters["w"]) for _, parameters in fingers[key])
+        asked = sum(number(parameters["w"]) for _, _, _, parameters in instances)
+        if abs(drawn - asked) > 0.01 * asked:
+            raise FoldError(f"{key[0]} with gate {key[2]} and {key[4]}: {drawn * 1e6:.2f} um drawn, {asked * 1e6:.2f} um in the schematic")
+
+        # junction area and perimeter on each net, shared out by width
+        area, perimeter = defaultdict(float), defaultdict(float)
+        for nodes, parameters in fingers[key]:
+            for side, node in (("d", nodes[0]), ("s", nodes[2])):
+                area[net(node)] += number(parameters.get(f"a{side}", "0"))
+                perimeter[net(node)] += number(parameters.get(f"p{side}", "0"))
+        users = defaultdict(float)
+        for _, nodes, _, parameters in instances:
+            for node in (nodes[0], nodes[2]):
+                users[node] += number(parameters["w"])
+        for name, nodes, cell, parameters in instances:
+            share = lambda node: number(parameters["w"]) / users[node]
+            drain, source = nodes[0], nodes[2]
+            nodes = [extracted_name(node) for node in nodes]
+            sizes = " ".join(f"{key}={parameters[key]}" for key in ("w", "l", "ng") if key in parameters)
+            folded.append(f"{name} {' '.join(nodes)} {cell} {sizes} "
+                          f"ad={area[drain] * share(drain):.4g} pd={perimeter[drain] * share(drain):.4g} "
+                          f"as={area[source] * share(source):.4g} ps={perimeter[source] * share(source):.4g}")
+
+    body = []
+    for line in kept:
+        body.append(line)
+        if line.lower().startswith(".subckt") and line.split()[1] == top:
+            body.append(f"* {sum(len(group) for group in fingers.values())} MOS fingers folded into {len(folded)} instances")
+            body.extend(folded)
+    return f"* {top}, extracted by Magic, MOS fingers folded by python3 -m mirail.fold\n" + "\n".join(body) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mirail.fold")
+    parser.add_argument("schematic")
+    parser.add_argument("extracted")
+    parser.add_argument("output")
+    parser.add_argument("--top", default="esd_clamp")
+    options = parser.parse_args(argv)
+    try:
+        text = fold(options.schematic, options.extracted, options.top)
+    except (FoldError, KeyError) as error:
+        print(f"fold: {error}", file=sys.stderr)
+        return 1
+    Path(options.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

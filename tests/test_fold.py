@@ -1,0 +1,70 @@
+import pytest
+
+from mirail.fold import FoldError, fold, main, number
+
+
+def devices(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line[:1] in "xX"}
+
+
+def parameter(words, key):
+    return number(next(word.split("=", 1)[1] for word in words if word.startswith(f"{key}=")))
+
+
+@pytest.fixture
+def folded(cases):
+    return fold(cases / "fold" / "schematic.spice", cases / "fold" / "extracted.spice", "top")
+
+
+def test_fingers_become_the_schematic_instances(folded):
+    found = devices(folded)
+    assert sorted(found) == ["xa_xm1", "xa_xm2", "xp"]
+    assert found["xa_xm1"][1:6] == ["vdda", "gate", "gnda", "gnda", "sg13_hv_nmos"]
+    assert parameter(found["xa_xm1"], "w") == pytest.approx(30e-6)
+    assert parameter(found["xa_xm1"], "ng") == 3
+    assert found["xp"][1:6] == ["gate", "in", "vdda", "vdda", "sg13_hv_pmos"]
+
+
+def test_junction_areas_are_shared_out_by_width(folded):
+    found = devices(folded)
+    assert parameter(found["xa_xm2"], "ad") == pytest.approx(6e-12)
+    assert parameter(found["xa_xm2"], "as") == pytest.approx(3e-12)
+    assert parameter(found["xa_xm2"], "pd") == pytest.approx(30e-6)
+    assert parameter(found["xp"], "ad") == pytest.approx(6e-12)
+    assert parameter(found["xp"], "as") == pytest.approx(8e-12)
+
+
+def test_capacitances_are_kept(folded):
+    assert "C0 gate gnda 2e-15" in folded
+    assert "C1 vdda gnda 1.5e-13" in folded
+    assert folded.rstrip().endswith(".ends top")
+
+
+def test_a_missing_finger_fails(cases, tmp_path):
+    text = (cases / "fold" / "extracted.spice").read_text()
+    short = tmp_path / "extracted.spice"
+    short.write_text("\n".join(line for line in text.splitlines() if not line.startswith("X5 ")))
+    with pytest.raises(FoldError, match="50.00 um drawn, 60.00 um"):
+        fold(cases / "fold" / "schematic.spice", short, "top")
+
+
+def test_a_finger_on_other_nets_fails(cases, tmp_path):
+    text = (cases / "fold" / "extracted.spice").read_text().replace("X5 gnda gate vdda", "X5 gnda in vdda")
+    other = tmp_path / "extracted.spice"
+    other.write_text(text)
+    with pytest.raises(FoldError, match="no schematic instance"):
+        fold(cases / "fold" / "schematic.spice", other, "top")
+
+
+def test_a_garbled_device_fails(cases, tmp_path):
+    text = (cases / "fold" / "extracted.spice").read_text().replace("X0 vdda gate gnda gnda", "X0 vdda gate gnda")
+    garbled = tmp_path / "extracted.spice"
+    garbled.write_text(text)
+    with pytest.raises(FoldError, match="four nodes"):
+        fold(cases / "fold" / "schematic.spice", garbled, "top")
+
+
+def test_missing_inputs_fail(cases, tmp_path):
+    assert main([str(cases / "fold" / "schematic.spice"), str(tmp_path / "none.spice"), str(tmp_path / "out.spice"), "--top", "top"]) == 1
+    assert main([str(tmp_path / "none.spice"), str(cases / "fold" / "extracted.spice"), str(tmp_path / "out.spice"), "--top", "top"]) == 1
+    assert not (tmp_path / "out.spice").exists()
