@@ -29,10 +29,10 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# 2 kV stress at the typical corner, with its plot
+# 2 kV stress at the typical corner on the extracted core, with its plot
 hbm: setup folded
 	signoff sim signoff/mirail.toml hbm_vdda_gnda --corner tt --samples 0
-	$(VENV)/bin/python -m mirail.plot hbm $(HBM_RUN)/hbm_vdda_gnda.dat doc/hbm_vdda_gnda_tt.png
+	$(VENV)/bin/python -m mirail.plot hbm $(HBM_RUN)/hbm_vdda_gnda.dat doc/hbm_vdda_gnda_tt.png --netlist "extracted core"
 
 test: pytest signoff
 
@@ -73,12 +73,14 @@ sizes: tables
 	cat doc/sizes.txt
 
 # Outside CI: each block's benches once at the crossings of the ranges, on the schematic.
-# A missed row is recorded in the document, not fatal; a run that gives no table is.
+# A missed row is recorded in the document, not fatal (signoff sim then exits non-zero);
+# a run that gives no table, or a table row that is not met, shows in the collector's output.
 crossings: setup
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 		signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $$corner --samples 0 --schematic -j $(JOBS) \
-			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
+			|| echo "$$corner: signoff sim exited non-zero; the collector reads its table"; \
 	done
 	$(VENV)/bin/python -m mirail.sweeps crossings build/crossings doc/crossings.md --target "make crossings"
 
@@ -87,7 +89,8 @@ mismatch: setup
 	rm -rf build/mismatch && mkdir -p build/mismatch
 	for corner in $(MISMATCH_CORNERS); do \
 		signoff sim $(SWEEPS) $(MISMATCH_BENCHES) --corner $$corner --samples $(MISMATCH_SAMPLES) --schematic \
-			-j $(JOBS) --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1; \
+			-j $(JOBS) --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 \
+			|| echo "$$corner: signoff sim exited non-zero; the collector reads its table"; \
 	done
 	$(VENV)/bin/python -m mirail.sweeps mismatch build/mismatch doc/mismatch.md --target "make mismatch"
 

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from mirail.measure import WaveformError, read_waveform  # noqa: E402
 
 
-def hbm(source, target):
+def hbm(source, target, netlist):
     wave = read_waveform(source, ["v(vdda_pad)", "i(vclamp)", "i(vhbm)"], stop=2e-6)
     time = wave["time"] * 1e9
     figure, (early, whole) = plt.subplots(1, 2, figsize=(9, 3.4), constrained_layout=True)
@@ -26,7 +26,7 @@ def hbm(source, target):
         current.plot(time[inside], -wave["i(vhbm)"][inside], color="tab:gray", linestyle="--", label="stress current")
         current.plot(time[inside], wave["i(vclamp)"][inside], color="tab:blue", label="clamp current")
         current.set_ylabel("A")
-    early.set_title("+2 kV HBM, VDDA to GNDA, tt (schematic)", fontsize=9)
+    early.set_title(f"+2 kV HBM, VDDA to GNDA, tt ({netlist})", fontsize=9)
     whole.set_title("whole 2 us record", fontsize=9)
     lines = early.get_lines() + current.get_lines()
     whole.legend(lines, [line.get_label() for line in lines], loc="upper right", fontsize=8)
@@ -38,9 +38,10 @@ def main(argv=None):
     parser.add_argument("kind", choices=["hbm"])
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("--netlist", required=True, choices=["schematic", "extracted core"], help="what the run simulated, for the title")
     options = parser.parse_args(argv)
     try:
-        hbm(options.source, options.target)
+        hbm(options.source, options.target, options.netlist)
     except WaveformError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1
