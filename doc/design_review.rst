@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan followed. The table keeps each failing case that held, its severity, what was done about it, and the run that covers it. Figures come from the schematic, from the runs of ``signoff run signoff/mirail.toml`` at the four corners unless the row says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it, a second review of the plan followed, and then a review of the first cut and one of the plan for the drawn core. The table keeps each failing case that held, its severity, what was done about it, and the run that covers it; rows 14 to 20 carry the review's cases 8 to 13 and 15, and the case number of the review stands in each. Schematic figures come from ``signoff sim signoff/mirail.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic``; extracted figures come from ``signoff run signoff/mirail.toml``, which simulates the drawn core from its extraction in every bench but the loop bench, and from ``signoff run signoff/esd_clamp.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 1
      - Unpowered +2 kV stress at ss_hot with the short RC. Mn's gate sits at the rail, which falls to about 1 V by 400 ns. A low first-stage ratio k releases the chain at 0.3 to 0.4 RC with 100 to 300 V left on the HBM capacitor, and the loop then holds the rail at det/k while det charges, up to 5.2 V for k = 0.4.
      - high
-     - RC is 1.5 us (1.2 to 1.85 us over the passive corners). The first stage has a source-degenerated NMOS, which gives a ratio of 0.70 to 0.81 over the corners at their own supply. Below 1 V the ratio falls towards 0.5 on purpose (see case 12). The chain now releases at 1.34 to 1.48 us with 0.1 to 0.2 mA left, and the rail stays below 1.04 V after 0.5 us.
-     - hbm_vdda_gnda at every corner prints ``release_us``, ``iclamp_at_release_ma`` and ``rail_after_500ns_v``. Rows peak_vdda_gnda and peak_vdda_gnda_mismatch over the 2 us record. The crossings run is still open (signoff/pending).
+     - RC is 1.5 us (1.2 to 1.85 us over the passive corners). The first stage has a source-degenerated NMOS, which gives a ratio of 0.70 to 0.81 over the corners at their own supply. Below 1 V the ratio falls towards 0.5 on purpose (see case 12). The chain releases at 1.35 to 1.48 us with 0.1 to 0.2 mA left, and the rail stays below 1.03 V after 0.5 us (extracted; the schematic is within 5 ns and 20 mV of it). At the nine crossings of the ranges the peak stays below 3.50 V and the ratio inside 0.72 to 0.80 (doc/crossings.md, ``make crossings``, schematic).
+     - hbm_vdda_gnda at every corner prints ``release_us``, ``iclamp_at_release_ma`` and ``rail_after_500ns_v``. Rows peak_vdda_gnda and peak_vdda_gnda_mismatch over the 2 us record. ``make crossings`` (doc/crossings.md, no misses) and ``make mismatch`` (doc/mismatch.md).
    * - 2
      - The same tail loop (rail near 1 V, three inverters and Mn) is a feedback loop and can chatter at 1 to 4 V/ns.
      - high
-     - A 1 pF MIM capacitor from n1 to n2 gives one real dominant pole. The margin is 61 to 72 deg.
+     - A 1 pF MIM capacitor from n1 to n2 gives one real dominant pole, and a 455 ohm resistor in series with it keeps its zero out of the band (row 16). The margin is 49.0 to 59.7 deg over det from 0.5 to 3.6 V, both tail currents and the four corners, and 45.99 deg or more at the nine crossings.
      - loop bench, row loop_stability at 30 mA and 300 mA, every corner. Note doc/notes/regulation-loop-margin.md.
    * - 3
      - Scheme bench with the supply behind 1 ohm on the pad. The source takes the stress current, so the main-function row cannot show the clamp conducting.
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 4
      - The release bench starts from the operating point. det sits at 3.6 V, the supply takes the stress current, and the release rows pass at leakage level whatever the chain does after a real release.
      - high
-     - The supply is switched on through 1 ohm in 10 ns, which fires the clamp, and the stress comes at 15 us. The clamp releases 3.7 to 8.3 us after switch-on. With the Miller capacitor of case 2 the powered stress itself no longer fires the clamp (2 to 21 mA of clamp current), which the bench prints.
+     - The supply is switched on through 1 ohm in 10 ns, which fires the clamp, and the stress comes at 15 us. The clamp releases 4.5 to 8.7 us after switch-on (extracted). On that stiff supply the stress itself fires the clamp only in part (4 mA to 1.1 A of clamp current over the corners), which the bench prints; the stress on a supply that cannot follow is row 14.
      - recovery bench prints ``switch_on_release_us`` and ``stress_iclamp_peak_a``. Rows recovery_current and recovery_current_mismatch.
    * - 5
      - VDDA-to-GNDD stress with GNDA floating. The latch NMOS of the level shifter stay off, so a symmetric latch leaves both outputs a threshold below VDDA and the worst oxide voltage reads up to 0.7 V low.
@@ -40,33 +40,33 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - 6
      - At the start of an unpowered stress the second stage's output has no driver. The gate capacitance of Mp and Mb couples it up, Mp turns on late and the rail climbs 0.5 V for each 0.1 ns of delay.
      - medium
-     - A 1.9 pF thick-oxide capacitor holds n2 to GNDA and a 20 um NMOS sinks the rest. The clamp takes half the stress current 1.31 to 1.39 ns into the edge.
+     - A 1.9 pF thick-oxide capacitor holds n2 to GNDA and a 20 um NMOS sinks the rest. The clamp takes half the stress current 1.26 to 1.35 ns into the edge on the schematic and 1.41 to 1.45 ns on the extracted core.
      - hbm_vdda_gnda prints ``turn_on_ns``. Row peak_vdda_gnda.
    * - 7
      - Array wiring sized at ten times the DC current density gives 0.35 ohm for drain and source, or 0.45 V at 1.29 A.
      - medium
-     - Not drawn yet. The wiring is to be sized by resistance, at most 0.04 ohm a net. Every clamp bench already puts 0.04 ohm of the kit's Rparasitic in series with each side of the clamp (case 9).
-     - Layout script's wiring figure, still open (signoff/pending).
+     - The array's straps rise to TopMetal1 buses on both sides, sized by resistance. Read from the written GDS with the kit's largest contact and via resistances, the vdda net has 31.0 mohm and gnda 27.4 mohm against the 40 mohm every clamp bench carries (row 20).
+     - ``python3 -m mirail.gds build/gds/esd_clamp.gds`` (test_drawn_core), and the layout fault topvia_on_one_spot in signoff/esd_clamp.toml.
    * - 8
      - Rows that bind after extraction (peak, clamp current, standby) are judged on the schematic only, and the plan names no configuration of kind analog. Neither DRC nor LVS gates CI.
      - high
-     - Not built yet. Once the core is drawn, a configuration of kind analog for esd_clamp holds the peak, clamp-current and standby limits on the extracted netlist at their corners, and the model is compared with that netlist.
-     - Open (signoff/pending).
+     - signoff/esd_clamp.toml is a configuration of kind analog for the drawn core: DRC, LVS, extraction and the locked 2 kV peak on the extracted core at the four corners (2.85 to 3.61 V, ends SIGNOFF PASS). In signoff/mirail.toml esd_clamp is one leaf with its layout, so every bench that instantiates it, standby and clamp current included, simulates the extracted core. The model's comparison waits for the model (signoff/pending).
+     - ``signoff run signoff/esd_clamp.toml`` and ``signoff run signoff/mirail.toml``, both run by CI.
    * - 9
      - The extracted peak leaves out the clamp's wiring drop, since extraction is capacitance only. A 4.95 V extracted peak at ss_hot would pass while the real one is 5.05 V.
      - medium
-     - The wiring resistance sits in series with the clamp's vdda and gnda connections in every clamp bench (0.04 ohm each, the budget), so the judged peak includes it. The layout script's reported values take its place once the core is drawn.
+     - The wiring resistance sits in series with the clamp's vdda and gnda connections in every clamp bench (0.04 ohm each, the budget), so the judged peak includes it. The drawn wiring, measured from the GDS, stays below it (31.0 and 27.4 mohm), and the benches keep the 0.04 ohm.
      - hbm_vdda_gnda, recovery, ramp, standby, scheme, hbm_vdda_gndd and loop benches.
    * - 10
      - The three-inverter regulation loop cannot reach 45 deg of phase margin. Its poles sit at both inner inverter outputs, the 13 pF gate and the rail, with no dominant one.
      - high
-     - As case 2. The loop bench holds det at 1.0 V, which puts the chain in its linear region (n1 and n2 at 0.70 to 0.87 V, rail at 1.5 to 1.8 V). Release time was checked with the margin: the unpowered release moved from about 1.0 us to 1.4 us and the release after switch-on from 3.3 to 7.8 us to 3.7 to 8.3 us.
+     - As case 2. The loop bench now sweeps det across the chain's linear range (row 16). Release time was checked with the margin: the unpowered release moved from about 1.0 us to 1.4 us.
      - loop bench, row loop_stability. hbm_vdda_gnda and recovery benches for the release times.
    * - 11
      - A metal strap from a body p-tap stripe to the GNDA bus passes LVS and every extracted row, because ptap1 is a wire in LVS and Magic merges body with GNDA through the substrate. On silicon the body is never lifted.
      - medium
-     - Not built yet. The layout script must carry its own metal-only connectivity check, with substrate conduction removed, which fails if body metal touches GNDA or if any body stripe is not connected to Mb's drain.
-     - Open (signoff/pending).
+     - Our own GDS reader joins the drawn shapes through metal, contacts and vias only, with no substrate or well conduction, and fails if body metal touches GNDA metal, if a body p+ stripe is strapped to GNDA or left off the body net, or if the body net reaches no PMOS drain.
+     - ``python3 -m mirail.gds`` on the drawn core (test_drawn_core), and test_body_strapped_to_gnda_fails and test_body_without_stripes_fails on small GDS cases.
    * - 12
      - Found while building the first cut: on the 0.1 ms ramp at ff_hot, a plainly ratioed first inverter reads the 66 mV detector lag as low below 0.5 V of supply, and the clamp drew 1.2 mA.
      - high
@@ -77,5 +77,55 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - high
      - Turn-off made as fast as turn-on, then the Miller capacitor of case 2. Note doc/notes/powered-chatter-lock.md.
      - recovery and standby benches.
+   * - 14
+     - Review case 8: a 2 kV stress on a chip powered at 3.6 V whose supply cannot follow a 10 ns edge. inv1 wakes only once VDDA passes det by a PMOS threshold and slews n1 against the Miller capacitor, and the pad passed 7.5 V (schematic), above Mn's 5.3 V drain breakdown.
+     - high
+     - The recovery bench has a second copy behind a 1 uH lead, and ``iclamp_after_10us_ua`` is the worse copy. A fast trigger Mk (160 um) pulls n1 up when VDDA runs ahead of a 20 ns copy of itself. The powered peak fell to 6.21 to 6.80 V (extracted; 6.02 to 6.58 V schematic) with every other row kept. The project's 5.0 V is missed after three recorded attempts and a fourth, and stands in signoff/pending as powered_peak. Note doc/notes/powered-stress-trigger.md.
+     - recovery bench: ``powered_peak_v``, ``powered_turn_on_ns``, ``iclamp_after_10us_ua``. Row recovery_current.
+   * - 15
+     - Review case 9: Mn's fingers of 20 um and the ground link's of 131 um lie outside the 0.3 to 10 um range of the kit's hv card, so their figures earn no credit.
+     - high
+     - Mn is 32 instances of 15 fingers of 10 um (row 19). The link is 2200 single-finger instances of 10 um a device, each in a cell of an n+ tap mesh, written with the kit's m; m = N matched N instances at N = 40 and 1050 (ss_cold DC sweeps). The link leaks 1.80 uA at ff_hot and holds 4.13 V at 1.29 A at ss_cold, and the level-shifter oxide is at most 6.30 V (extracted clamp, ss_cold). Notes doc/notes/ground-link-finger-range.md and ground-link-multiplier.md.
+     - glink and hbm_vdda_gndd benches, rows ground_link_leakage and ls_gate_oxide; ``python3 -m mirail.sizing.ground_link --check-multiplier N``.
+   * - 16
+     - Review case 10: the loop bench showed the margin at det = 1.0 V only, while a release crosses the whole linear range of the chain.
+     - medium
+     - The bench sweeps det from 0.5 to 3.6 V at each tail current and reports the worst margin with its det and rail. The sweep found 32.4 deg at ss_hot, 30 mA and det = 1.6 V, from the Miller capacitor's right half-plane zero; a 455 ohm rppd in series with the capacitor brings the worst to 49.0 deg. Note doc/notes/regulation-loop-margin.md.
+     - loop bench (schematic blocks, since the extracted core has no break point at the gate), row loop_stability.
+   * - 17
+     - Review case 11: Magic writes one device a finger, so an extracted 2 kV run may take minutes or stall.
+     - high
+     - Timed: Magic's netlist took 173 s at ss_hot, the schematic 13.5 s. ``python3 -m mirail.fold`` folds Magic's fingers back into the schematic's instances and keeps every capacitance; the folded run takes 15.7 s and peaks 1.7 mV above the unfolded one. Note doc/notes/extracted-hbm-run-time.md.
+     - tests/test_fold.py; the ``extracted`` key of both configurations, which signoff checks against the schematic and Magic's capacitance.
+   * - 18
+     - Review case 12: the flat extracted core has only vdda and gnda as ports, and under a layout fault a bench may probe only nets labelled in the top cell.
+     - high
+     - vdda and gnda are labelled on TopMetal1, and det, n1, n2, gate and body on Metal3 in the top cell, so the 2 kV bench's gate probe works on the extracted core. The model's fit sources wait for the model (signoff/pending, model_fit_sources).
+     - hbm_vdda_gnda on the extracted core at four corners; the layout fault.
+   * - 19
+     - Review case 13: regrouping Mn as 30 fingers of 10 um an instance doubles each instance's internal bulk lift, which folded the single 240-finger instance, and a powered stress takes the pad past 5.3 V.
+     - high
+     - 32 instances of 15 fingers of 10 um keep the lift. ``make fold`` shows Mn alone folding at every drain voltage from 3 to 6 V, while its gate passes 0.12 to 0.68 V, at every corner; the extracted core with its chain holding Mn off does not fold up to 6 V (2.9 uA at 6 V, ff_hot). The powered stress is row 14. Note doc/notes/clamp-transistor-fold.md.
+     - fold bench (sweeps/sweeps.toml, ``make fold``); recovery bench at every corner.
+   * - 20
+     - Review case 15: a wiring figure counted by the layout script from its own loops passes a drawing that places fewer vias than it counts.
+     - medium
+     - ``python3 -m mirail.gds`` reads the written GDS, counts the contacts and vias of each strap and the TopMetal1 squares, takes the kit's largest contact and via resistances (22, 20 and 4 ohm), and fails either net above 40 mohm. It also measures LU.b (at most 10.9 um from n+ to a substrate tie) and the wide-line spaces (0.33 um on Metal1 to Metal5, 1.0 um beside Metal5 lines over 10 um).
+     - test_drawn_core; the layout fault topvia_on_one_spot (TopVia1 on one spot of each strap), caught as ``FAIL wiring vdda`` at 44.3 mohm.
+   * - 21
+     - Found while drawing: LVS refused Mb, whose drain reached the body taps and through their p-region the GNDA guard ring only through the substrate.
+     - medium
+     - An n-well ring on VDDA between the array and the guard ring gives the body taps a p-region of their own. Note doc/notes/body-fed-through-substrate.md.
+     - ``signoff run signoff/esd_clamp.toml``, LVS.
+   * - 22
+     - Found while drawing: one 10 pF MIM broke the kit's MIM.g limit of 5625 um2 a device.
+     - medium
+     - Two MIMs of 81.6 by 40.8 um, also in cells/esd_detector.spice. Note doc/notes/detector-mim-area.md.
+     - ``signoff run signoff/esd_clamp.toml``, DRC.
+   * - 23
+     - Found while drawing: the planted circuit fault mb_gate_on_n1 changed the schematic only, the benches simulated the unchanged extracted core, and the run gave no value instead of a catch.
+     - medium
+     - The patch makes the slip in the layout script's device table too, and the fault rebuilds the extraction. Note doc/notes/fault-through-extraction.md.
+     - ``signoff run signoff/mirail.toml``, faults.
 
 Cases that the reviewers worked and that held: the HBM peak of 1.29 A and 1.28 A in the clamp at the current peak, the stack-up at the current peak, Mn's width at ss_hot, the gate charge and Mp's size, the RC range, the ramp lag and ramp current, standby at tt, the oxide voltage at the current peak, the ground-link leakage cap and the CI time. The ground link's 3.5 V at 1.29 A did not hold once simulated with the kit's model (doc/notes/ground-link-stress-voltage.md).

@@ -6,9 +6,10 @@ mirail is a whole-chip ESD power-rail clamp IP on IHP SG13G2 for a family of PMI
  VDDA pad --0.5 ohm-- vdda --+-----------+---------------------+------------------+
                              |           |                     |                  |
                            50 pF     esd_detector          esd_driver          esd_array
-                             |       rppd, cmim  --det-->  inv1 inv2 inv3 --gate--> Mn, 16 x 300 um
-                             |           |                 Mb ----body----------> local p-tap
-                             |           |                     |                 |ptap1 1.2 kohm
+                             |       rppd, cmim  --det-->  inv1 inv2 inv3 --gate--> Mn, 32 x 150 um
+                             |           |                 Mk (fast trigger)     |
+                             |           |                 Mb ----body---------> body p-taps
+                             |           |                     |                 |ptap1 4.37 kohm
  GNDA pad ------------------ gnda -------+---------------------+-----------------+
                               |
                          ground_link  (two anti-parallel strings of two hv PMOS)
@@ -18,58 +19,67 @@ mirail is a whole-chip ESD power-rail clamp IP on IHP SG13G2 for a family of PMI
 
 ## Results
 
-Schematic, from `signoff run signoff/mirail.toml` at the four corners (tt, ss_cold, ss_hot, ff_hot), with 10 mismatch samples at tt where a row asks for them.
+Two columns, each naming its run. Schematic: `signoff sim signoff/mirail.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic`, and for the mismatch rows 100 fixed-seed samples at tt, ss_hot and ff_hot (`make mismatch`, doc/mismatch.md). Extracted: `signoff run signoff/mirail.toml`, where every bench that instantiates esd_clamp simulates the drawn core from its extraction (capacitance only, with Magic's fingers folded back into the schematic's instances), at the four corners and with 10 mismatch samples at tt. The ground link and the level shifter are not drawn, so they are schematic in both columns, and the loop bench keeps the schematic blocks in both, because it must break the loop at the gate of Mn.
 
-| row | limit | worst figure (schematic) | at | bench |
+| row | limit | worst, schematic | worst, extracted | bench |
 |---|---|---|---|---|
-| Peak VDDA-GNDA, +2 kV HBM, 2 us record | at most 5.0 V | 3.52 V (2.77 V at ss_cold) | ss_hot | hbm_vdda_gnda |
-| Stretch: peak VDDA-GNDA | at most 4.5 V | 3.52 V | ss_hot | hbm_vdda_gnda |
-| Peak VDDA-GNDA under mismatch, 10 samples | at most 5.0 V | 2.89 V | tt | hbm_vdda_gnda |
-| Clamp current at the stress-current peak | at least 1.2 A | 1.28 A | ff_hot | hbm_vdda_gnda |
-| Clamp current on the 0.1 ms ramp to 3.6 V | at most 20 uA | 1.34 uA | ss_cold | ramp |
-| The same under mismatch, 10 samples | at most 20 uA | 1.08 uA | tt | ramp |
-| Clamp current from 10 us after a powered stress | at most 20 uA | 0.65 uA | ff_hot | recovery |
-| The same under mismatch, 10 samples | at most 20 uA | 0.0006 uA | tt | recovery |
-| Standby at 3.3 V, 27 C, typical | at most 1 uA | 0.8 nA | tt | standby |
-| Standby at 3.3 V, fast, 125 C | at most 5 uA | 0.58 uA | ff_hot | standby |
-| Level-shifter oxide, +2 kV VDDA to GNDD | at most 8.0 V | 6.96 V | ss_hot | hbm_vdda_gndd |
-| Ground-link current at 0.3 V offset | at most 2 uA | 1.75 uA | ff_hot | glink |
-| Whole circuit works, typical | 1 | 1 | tt | scheme |
-| Whole circuit works | 1 | 1 | every corner | scheme |
-| Loop phase margin at 30 mA and 300 mA | at least 45 deg | 60.7 deg | ss_cold, 30 mA | loop |
-| Model against transistors | at most 10% | not measured, no model yet | | model |
-| Level shifter switches (project row) | 1 | 1 | every corner | ls_switch |
+| Peak VDDA-GNDA, +2 kV HBM, 2 us record | at most 5.0 V | 3.50 V, ss_hot | 3.61 V, ss_hot | hbm_vdda_gnda |
+| Stretch: peak VDDA-GNDA | at most 4.5 V | 3.50 V, ss_hot | 3.61 V, ss_hot | hbm_vdda_gnda |
+| Peak VDDA-GNDA under mismatch | at most 5.0 V | 3.50 V, ss_hot sample 77 of 100 | 2.97 V, tt | hbm_vdda_gnda |
+| Clamp current at the stress-current peak | at least 1.2 A | 1.28 A, ff_hot | 1.28 A, ff_hot | hbm_vdda_gnda |
+| Clamp current on the 0.1 ms ramp to 3.6 V | at most 20 uA | 2.93 uA, ff_hot | 3.37 uA, ff_hot | ramp |
+| The same under mismatch | at most 20 uA | 3.40 uA, ff_hot sample 17 of 100 | 1.40 uA, tt | ramp |
+| Clamp current from 10 us after a powered stress, worse copy | at most 20 uA | 0.71 uA, ff_hot | 0.72 uA, ff_hot | recovery |
+| The same under mismatch | at most 20 uA | 0.73 uA, ff_hot sample 6 of 100 | 0.0021 uA, tt | recovery |
+| Standby at 3.3 V, 27 C, typical | at most 1 uA | 0.84 nA | 0.85 nA | standby |
+| Standby at 3.3 V, fast, 125 C | at most 5 uA | 0.63 uA | 0.63 uA | standby |
+| Level-shifter oxide, +2 kV VDDA to GNDD | at most 8.0 V | 6.11 V, ss_hot | 6.30 V, ss_cold | hbm_vdda_gndd |
+| Ground-link current at 0.3 V offset | at most 2 uA | 1.80 uA, ff_hot | 1.80 uA, ff_hot (link schematic) | glink |
+| Whole circuit works, typical | 1 | 1 | 1 | scheme |
+| Whole circuit works | 1 | 1, every corner | 1, every corner | scheme |
+| Loop phase margin at 30 mA and 300 mA, det 0.5 to 3.6 V | at least 45 deg | 49.0 deg, ss_cold, 300 mA, det 2.4 V | the same (schematic blocks) | loop |
+| Model against transistors | at most 10% | not measured, no model yet | not measured | model |
+| Level shifter switches (project row) | 1 | 1, every corner | 1, every corner | ls_switch |
+| Powered 2 kV peak, 3.6 V behind 1 uH (project, pending) | at most 5.0 V | 6.58 V, ss_hot, missed | 6.80 V, ss_hot, missed | recovery |
 
-Other figures the benches print (schematic, same run): the clamp takes half the stress current 1.31 to 1.39 ns into the edge, the unpowered stress releases at 1.34 to 1.48 us with 0.1 to 0.2 mA left, and the rail stays below 1.04 V after 0.5 us. With the supply switched on in 10 ns, the clamp fires and releases 3.7 to 8.3 us later. The ground link holds 4.68 V at 1.29 A (ss_cold, glink).
+The drawn core's own configuration, `signoff run signoff/esd_clamp.toml`, runs the kit's DRC and LVS, the extraction and the locked 2 kV peak on the extracted core (2.85 to 3.61 V over the four corners) and ends SIGNOFF PASS. `signoff run signoff/mirail.toml` ends SIGNOFF OPEN, with the model's row open.
 
-The datasheet's main curve is the 2 kV stress at tt (schematic, `make hbm`):
+Other figures the benches print: the clamp takes half the stress current 1.41 to 1.45 ns into the edge (extracted; 1.26 to 1.35 ns schematic), the unpowered stress releases at 1.35 to 1.48 us with 0.1 to 0.2 mA left, and the rail stays below 1.03 V after 0.5 us (extracted). With the supply switched on in 10 ns the clamp fires and releases 4.5 to 8.7 us later (extracted). The ground link holds 4.13 V at 1.29 A (ss_cold, glink, schematic). Each block's benches ran once at nine further crossings of the ranges without a miss (doc/crossings.md, `make crossings`, schematic).
+
+The datasheet's main curve is the 2 kV stress at tt (extracted core, `make hbm`):
 
 ![+2 kV HBM at tt](doc/hbm_vdda_gnda_tt.png)
+
+The drawn core, esd_clamp, is 230.2 um by 152.9 um, 35202 um2 (`make gds`, which also writes this picture): Mn's rows inside the body taps, an inner n-well ring, the GNDA guard ring and the outer VDDA ring on the left; the detector's and driver's MIMs, the driver's rows and the resistors on the right; VDDA and GNDA on TopMetal1 bars.
+
+![esd_clamp layout](doc/esd_clamp_layout.png)
+
+Measured from the GDS by `python3 -m mirail.gds build/gds/esd_clamp.gds` with the kit's largest contact and via resistances: the array's vdda wiring is 31.0 mohm and its gnda wiring 27.4 mohm (the benches carry 40 mohm a net), n+ lies at most 10.9 um from a substrate tie (LU.b, at most 20 um), and the smallest space beside a wide line is 0.33 um on Metal1 to Metal5 (rules 0.22 and 0.24 um) and 1.0 um beside Metal5 lines over 10 um (rule 0.6 um); TopMetal2 is not used.
 
 The design follows the RC-triggered VDD-to-VSS clamp with substrate triggering and the ESD-connection diodes between separated power lines of *Whole-Chip ESD Protection Scheme for CMOS Mixed-Mode IC's in Deep-Submicron CMOS Technology* (sections A and B), and the stress combinations and interface failure of *Failure Analysis of ESD Damage in a High-Voltage Driver IC and the Effective ESD Protection Solution* (sections 2.1 and 2.3).
 
 ## Status
 
-This is the first cut: every block is transistors, and every figure in this file is from the schematic, with estimated wire loads. The core is not drawn and the behavioural model is not written. What is still open stands in `signoff/pending`, which CI prints.
+Every block is transistors. The clamp core is drawn and re-simulated from its extraction; the ground link and the level shifter are schematic. The behavioural model, the six-stress matrix and the datasheet are not written yet, the powered 2 kV peak misses the project's 5.0 V, and two budgets of the plan are missed (the ground link's 3.5 V at 1.29 A, and the first-stage ratio's 0.8 at ff_hot). What is open stands in `signoff/pending`, which CI prints.
 
 ## Blocks
 
 | block | ports | contents |
 |---|---|---|
-| esd_detector | vdda det gnda | 150 kohm rppd to VDDA, 10 pF cap_cmim to GNDA, RC 1.5 us |
-| esd_driver | vdda det gate body gnda | three sg13_hv inverters, a source-degenerated first stage (ratio 0.70 to 0.81 of VDDA), a 1 pF Miller capacitor from n1 to n2, a hold capacitor on n2, Mp (410 um) driving the gate, a 2 kohm gate pull-down, and Mb (3 um) driving body |
-| esd_array | vdda gate body gnda | Mn, 4800 um at L = 0.45 um as 16 groups of 15 fingers, bulk on body, 1.2 kohm ptap1 spreading resistance to GNDA |
-| esd_clamp | vdda gnda | detector, driver and array |
-| ground_link | gnda gndd | anti-parallel strings of two diode-connected sg13_hv_pmos, each device in its own n-well with its ntap1 |
+| esd_detector | vdda det gnda | 150 kohm rppd to VDDA as four straight segments, 10 pF as two cap_cmim to GNDA, RC 1.5 us |
+| esd_driver | vdda det gate body gnda | three sg13_hv inverters, a source-degenerated first stage (ratio 0.70 to 0.82 of VDDA), a 1 pF Miller capacitor with 455 ohm in series from n1 to n2, a hold capacitor on n2, a fast trigger Mk (160 um) on n1 from a 20 ns copy of VDDA, Mp (410 um) driving the gate, a 2 kohm gate pull-down, and Mb (3 um) driving body |
+| esd_array | vdda gate body gnda | Mn, 4800 um at L = 0.45 um as 32 instances of 15 fingers of 10 um, bulk on body, 4.37 kohm ptap1 spreading resistance from the drawn body stripes to the GNDA guard ring |
+| esd_clamp | vdda gnda | detector, driver and array; drawn by `layout/esd_clamp.py` |
+| ground_link | gnda gndd | anti-parallel strings of two diode-connected sg13_hv_pmos, each device 2200 single-finger instances of 10 um at L = 4 um (written with the kit's m) in its own n-well with an n+ tap mesh |
 | level_shifter | vddd gndd vdda gnda in out outb | sg13_lv input inverter on VDDD, cross-coupled sg13_hv latch on VDDA |
 
 Each block is one hand-written SPICE file under `cells/`, except `cells/ground_link.spice`, which `python3 -m mirail.sizing.ground_link --cell` types out from its sizing sweep. The sizes come from `make sizes`, which builds device tables with ngspice and prints the sizes the netlists carry, with the three trade-offs (Mn against ss_hot peak and ff_hot standby, the ground link against its leakage and stress voltage, and the first-stage ratio).
 
 ## Operation
 
-On power-up det follows VDDA with a lag of RC times the ramp rate, so the first inverter reads it as high and the chain holds the gate of Mn at GNDA. On a stress edge det is held down by its capacitor, the chain drives the gate to the rail and Mn conducts, while Mb lifts the array's body by about 0.4 V. The kit's MOS model has no lateral bipolar, so the body drive is credited only with its threshold shift and junction current. The clamp releases once det reaches the first stage's switching point, about 1.4 us into an unpowered stress, when the HBM capacitor is nearly empty.
+On power-up det follows VDDA with a lag of RC times the ramp rate, so the first inverter reads it as high and the chain holds the gate of Mn at GNDA. On a stress edge det is held down by its capacitor, the chain drives the gate to the rail and Mn conducts, while Mb lifts the array's body to about 0.8 V at the current peak (tt, schematic). The kit's MOS model has no lateral bipolar, so the body drive is credited only with its threshold shift and junction current. The clamp releases once det reaches the first stage's switching point, about 1.4 us into an unpowered stress, when the HBM capacitor is nearly empty.
 
-Note that a 2 kV stress on a chip powered at 3.6 V through 1 ohm does not fire the clamp. The supply takes the stress current and the pad peaks at 4.89 V. A supply switched on in 10 ns does fire it, and the clamp releases 3.7 to 8.3 us later.
+On a chip powered at 3.6 V det already sits at the rail, so a stress can only fire the chain once VDDA runs ahead of det. The fast trigger Mk compares VDDA with fd, a copy of VDDA behind a 20 ns RC, and pulls n1 up on a fast edge; in a slow event fd follows and Mk stays off. Behind a supply lead that cannot follow the edge (the recovery bench's second copy, 1 uH), the pad still peaks at 6.21 to 6.80 V (extracted), above the project's 5.0 V (signoff/pending, doc/notes/powered-stress-trigger.md). A supply switched on in 10 ns fires the clamp, which releases 4.5 to 8.7 us later.
 
 ## Use
 
@@ -77,12 +87,22 @@ Two commands do all set-up, including a Python venv in `build/venv`:
 
 | command | what it does |
 |---|---|
-| `make hbm` | runs the +2 kV VDDA-to-GNDA stress at typical and writes `doc/hbm_vdda_gnda_tt.png` |
-| `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
+| `make hbm` | draws and extracts the core, runs the +2 kV VDDA-to-GNDA stress at typical on it and writes `doc/hbm_vdda_gnda_tt.png` |
+| `make test` | draws the core, runs the pytest cases, then `signoff run` on every configuration in `signoff/` (signoff/esd_clamp.toml for the drawn core, signoff/mirail.toml for the whole) |
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While the items of `signoff/pending` stand, a run ends `SIGNOFF OPEN`. `.ci/run` installs the Debian packages it needs and runs `make test`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout (its PCells draw the devices), Magic (extraction, through signoff), gdstk and the klayout Python module (both in requirements.txt), and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While the items of `signoff/pending` stand, a run ends `SIGNOFF OPEN`. `.ci/run` installs the Debian packages it needs and runs `make test`.
 
 `make tables` builds the device tables and `make sizes` prints the sizes. While designing, one bench at one corner runs with `signoff sim signoff/mirail.toml BENCH --corner tt`.
+
+| target | what it does |
+|---|---|
+| `make gds` | draws build/gds/esd_clamp.gds from the kit's PCells, prints its size and writes doc/esd_clamp_layout.png |
+| `make folded` | extracts the core with Magic through signoff and folds its fingers back into the schematic's instances (build/extracted/esd_clamp_folded.spice) |
+| `make crossings` | outside CI: each block's benches once at nine crossings of the ranges beyond the four corners, schematic, into doc/crossings.md |
+| `make mismatch` | outside CI: 100 fixed-seed mismatch samples of hbm_vdda_gnda, ramp, recovery and ratio at tt, ss_hot and ff_hot, schematic, into doc/mismatch.md |
+| `make fold` | outside CI: Mn alone from 3 to 6 V and the extracted core from 4.5 to 6 V, for where the drain current folds |
+
+The loop bench simulates the schematic driver and array even where the core is drawn, because it breaks the loop at the gate of Mn, which the flat extracted core does not offer; it says so in its deck and its log.
 
 ## Layout of the repository
 
@@ -92,5 +112,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, and `signoff`, 
 | `benches/` | one ngspice deck a bench |
 | `mirail/` | measurement (`measure.py`), each bench's figures (`figures/`), sizing (`sizing/`) and plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the layout script of esd_clamp and the KLayout script that draws the kit's PCells for it |
+| `sweeps/` | the crossings, mismatch and fold runs outside CI |
 | `tests/` | pytest cases, their waveforms in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, notes on design failures and their fixes, plots |
