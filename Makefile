@@ -41,6 +41,7 @@ pytest: setup gds
 
 signoff: setup gds folded
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "== signoff/pending: what is open"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
