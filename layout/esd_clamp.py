@@ -41,12 +41,15 @@ ARRAY = {"mn": ("nmosHV", {"w": "150u", "l": "0.45u", "ng": 15})}
 ROWS, ROW_DEVICES = 8, 4
 GAP = 2.0  # between rows: gate contacts of both rows and a body tap
 
-# wiring budget and the kit's largest contact and via resistances (process specification, 2.14)
-BUDGET = 0.040
-R_CONT, R_VIA, R_TOPVIA1 = 22.0, 20.0, 4.0
-SHEET = {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088, 6: 0.018}
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from mirail.gds import CUT_OHM, METALS, SHEET_OHM, WIRING_BUDGET_OHM  # noqa: E402
+
+# wiring budget and the kit's largest contact and via resistances, as the GDS measurement takes them
+BUDGET = WIRING_BUDGET_OHM
+R_CONT, R_VIA, R_TOPVIA1 = CUT_OHM["Cont"], CUT_OHM["Via1"], CUT_OHM["TopVia1"]
+SHEET = {level: SHEET_OHM[name] for level, (name, _) in enumerate(METALS[:6], start=1)}
+
 BUILD = ROOT / "build" / "gds"
 GRID = 0.005
 
