@@ -1,0 +1,17 @@
+* mirail behavioural model: the cells' names and ports, built from the Verilog-A modules in model/
+* The .model cards come from the fit at each corner (python3 -m mirail.model.bench).
+
+.subckt esd_clamp vdda gnda
+NDET vdda det gnda esd_detector_m
+NCHAIN vdda det gate gnda on esd_chain_m
+NMN vdda gate body gnda esd_mn_m
+NBODY vdda on body gnda esd_body_m
+.ends esd_clamp
+
+.subckt ground_link gnda gndd
+NLINK gnda gndd ground_link_m
+.ends ground_link
+
+.subckt level_shifter vddd gndd vdda gnda in out outb
+NLS vddd gndd vdda gnda in out outb inb level_shifter_m
+.ends level_shifter

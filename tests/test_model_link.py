@@ -1,0 +1,264 @@
+import numpy as np
+import pytest
+
+from mirail.figures import hbm_vdda_gndd
+from mirail.model import link, spice
+from mirail.model.fit import FitError
+
+LINK = {"beta": 0.6, "vto": 0.69, "slope": 1.44, "theta": 0.5, "isd": 8e-17, "nd": 0.93,
+        "isr": 7e-11, "nr": 2.0, "rs": 2.1, "tfit": 27.0}
+SHIFTER = {"alpha": 0.35, "kp": 6e-6, "vtp": 0.2, "couple": 0.15, "outb_high": 1,
+           "c_out": 47e-15, "c_outb": 37e-15, "c_inb": 17e-15}
+CAPACITANCE = 150e-12
+
+
+def link_curves(link_params):
+    voltage = np.round(np.arange(-6.0, 6.0001, 2e-3), 6)
+    return {
+        "link_v": voltage,
+        "link_i": link.link_law(link_params, voltage),
+        "temperature_c": np.full(voltage.size, link_params["tfit"]),
+        "link_cap_v": np.array(link.CAP_BIASES_V),
+        "link_cap_f": np.full(len(link.CAP_BIASES_V), CAPACITANCE),
+    }
+
+
+def shifter_curves(shifter):
+    time = np.arange(0.0, link.FIT_WINDOW_S + 1e-12, link.TWIN_STEP_S)
+    vdda = np.interp(time, *zip(*link.STRESS_VDDA))
+    gnda = np.interp(time, *zip(*link.STRESS_GNDA))
+    zero = np.zeros_like(time)
+    high, low = link.shifter_response(shifter, time, vdda, gnda, zero)
+    curves = {"ls_time": time, "ls_vdda": vdda, "ls_gnda": gnda}
+
+    # the copy tipped the other way sits 0.3 V lower, so the first copy is the worse
+    for tip, (out, outb) in {"out": (low, high), "outb": (high - 0.3, low)}.items():
+        nodes = {"vddd": zero, "in": zero, "inb": zero, "out": out, "outb": outb}
+        curves.update({f"ls_{tip}_{node}": values for node, values in nodes.items()})
+        curves[f"ls_{tip}_caps"] = np.array([shifter[f"c_{node}"] for node in link.CAP_NODES])
+    return curves
+
+
+@pytest.fixture(scope="module")
+def curves():
+    return {**link_curves(LINK), **shifter_curves(SHIFTER)}
+
+
+@pytest.fixture(scope="module")
+def fitted(curves):
+    return link.fit(curves)
+
+
+# recovery of known parameters
+
+def test_link_parameters_recovered(fitted):
+    params, errors = fitted
+    for name in link.LINK_NAMES:
+        assert params[name] == pytest.approx(LINK[name], rel=0.02), name
+    assert params["c"] == pytest.approx(CAPACITANCE, rel=1e-6)
+    assert errors["worst_decade"] < 1e-3
+
+
+@pytest.mark.parametrize("name", ["beta", "rs", "isd"])
+def test_link_doubled_parameter_found(name):
+    doubled = {**LINK, name: 2 * LINK[name]}
+    voltage = np.round(np.arange(-6.0, 6.0001, 2e-3), 6)
+    found = link.fit_link(voltage, link.link_law(doubled, voltage), LINK["tfit"])
+    assert found[name] == pytest.approx(2 * LINK[name], rel=0.02)
+
+
+def test_link_errors_report_leak_and_stress(fitted):
+    _, errors = fitted
+    for way in ("forward", "reverse"):
+        assert abs(errors[f"leak_{way}"]) < 1e-3
+        assert abs(errors[f"stress_{way}_v"]) < 1e-3
+        assert {f"decade_1e-9_{way}", f"decade_1e-3_{way}", f"decade_1e0_{way}"} <= set(errors)
+    assert all(np.isfinite(value) for value in errors.values())
+
+
+def test_link_errors_against_doubled_current():
+    voltage = np.round(np.arange(-6.0, 6.0001, 2e-3), 6)
+    report = link.link_errors(LINK, voltage, 2 * link.link_law(LINK, voltage))
+    assert report["worst_decade"] == pytest.approx(0.5)
+    for way in ("forward", "reverse"):
+        assert report["leak"][way]["relative"] == pytest.approx(-0.5)
+        assert 3.0 < report["stress"][way]["model_v"] < 5.0
+        assert report["stress"][way]["error_v"] > 0.1
+
+
+def test_leak_below_the_floor_counts_as_agreement():
+    voltage = np.round(np.arange(-6.0, 6.0001, 2e-3), 6)
+    current = link.link_law(LINK, voltage)
+    small = np.abs(voltage) < 0.4
+    current[small] *= 1e-4
+    report = link.link_errors(LINK, voltage, current)
+    assert report["leak"]["forward"]["simulated_a"] < link.FLOOR_A
+    assert np.isfinite(report["leak"]["forward"]["relative"])
+
+
+def test_link_law_is_odd_and_holds_the_junction_equation():
+    voltage = np.linspace(0.05, 6, 50)
+    assert np.allclose(link.link_law(LINK, -voltage), -link.link_law(LINK, voltage), rtol=1e-12)
+
+    phit = link.thermal_voltage(LINK["tfit"])
+    current = link.junction_string(voltage, LINK, phit)
+    diode = voltage - LINK["rs"] * current
+    assert np.allclose(link.junctions(diode, LINK, phit), current, rtol=1e-9)
+
+
+def test_shifter_parameters_recovered(fitted):
+    params, errors = fitted
+    for name in link.SHIFTER_NAMES:
+        assert params[name] == pytest.approx(SHIFTER[name], rel=0.01), name
+    assert params["outb_high"] == 1
+    assert abs(errors["ls_oxide"]) < 1e-3
+
+
+def test_shifter_takes_the_worse_copy(curves):
+    # the same run mirrored, so out is the high output of the worse copy
+    swapped = dict(curves)
+    for node in ("out", "outb"):
+        other = "outb" if node == "out" else "out"
+        swapped[f"ls_out_{node}"] = curves[f"ls_outb_{other}"]
+        swapped[f"ls_outb_{node}"] = curves[f"ls_out_{other}"]
+    for tip in link.TIPS:
+        swapped[f"ls_{tip}_caps"] = curves[f"ls_{tip}_caps"][[1, 0, 2]]
+    params, _ = link.fit(swapped)
+    assert params["outb_high"] == 0
+    assert params["kp"] == pytest.approx(SHIFTER["kp"], rel=0.01)
+
+
+def test_shifter_doubled_kp_found(curves):
+    doubled = {**curves, **shifter_curves({**SHIFTER, "kp": 2 * SHIFTER["kp"]})}
+    assert link.fit(doubled)[0]["kp"] == pytest.approx(2 * SHIFTER["kp"], rel=0.01)
+
+
+def test_cards(fitted):
+    params, _ = fitted
+    text = link.cards(params)
+    lines = text.splitlines()
+    assert lines[0].startswith(".model ground_link_m ground_link_va (")
+    assert lines[1].startswith(".model level_shifter_m level_shifter_va (")
+    assert lines[1].endswith(" outb_high=1)")
+    assert f"rs={params['rs']:.8g}" in lines[0]
+
+
+def test_cards_refuse_missing_value(fitted):
+    broken = dict(fitted[0])
+    del broken["rs"]
+    with pytest.raises(FitError, match="rs"):
+        link.cards(broken)
+
+
+# missing, empty and garbled curves
+
+@pytest.mark.parametrize("name", ["link_v", "link_i", "temperature_c", "link_cap_f", "ls_time",
+                                  "ls_vdda", "ls_out_outb", "ls_outb_caps"])
+def test_missing_curve_raises(curves, name):
+    broken = dict(curves)
+    del broken[name]
+    with pytest.raises(FitError, match=name):
+        link.fit(broken)
+
+
+@pytest.mark.parametrize("name", ["link_v", "link_i", "ls_time", "ls_out_out"])
+def test_empty_curve_raises(curves, name):
+    with pytest.raises(FitError):
+        link.fit({**curves, name: np.array([])})
+
+
+def test_no_curves_raise():
+    with pytest.raises(FitError):
+        link.fit({})
+
+
+def garbled(curves):
+    nan = curves["link_i"].copy()
+    nan[100] = np.nan
+    reversed_sweep = curves["link_v"][::-1].copy()
+    short = curves["link_i"][:-5]
+    weak = curves["link_i"] * 1e-3
+    text = np.array(["1"] * curves["link_v"].size)
+    caps = np.array([1e-14, -1e-14, 1e-14])
+    return [
+        ("link_i", nan), ("link_v", reversed_sweep), ("link_i", short), ("link_i", weak),
+        ("link_v", text), ("link_i", curves["link_i"].reshape(-1, 1)), ("ls_out_caps", caps),
+        ("ls_gnda", curves["ls_gnda"][::2]), ("link_cap_f", -curves["link_cap_f"]),
+        ("temperature_c", np.array([27.0, 125.0])),
+    ]
+
+
+@pytest.mark.parametrize("index", range(10))
+def test_garbled_curve_raises(curves, index):
+    name, values = garbled(curves)[index]
+    with pytest.raises(FitError):
+        link.fit({**curves, name: values})
+
+
+# compiled modules against the Python laws, no kit
+
+def test_compiled_link_matches_law(tmp_path):
+    osdi = spice.compile_va(spice.MODEL_DIR / "ground_link.va", tmp_path.resolve())
+    params = {**LINK, "c": CAPACITANCE, **link.SHIFTER_FIXED, **SHIFTER}
+    deck = "\n".join([
+        "* ground link module, DC sweep",
+        link.cards(params),
+        ".option abstol=1e-15 reltol=1e-6 vntol=1e-9",
+        "Vlink a 0 0",
+        "Nlink a 0 ground_link_m",
+        ".control",
+        "dc vlink -6 6 10m",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "wrdata link.dat v(a) i(vlink)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    spice.run(deck, tmp_path, "link", osdi=[osdi], kit=False)
+    table = spice.table(tmp_path / "link.dat", "v-sweep")
+    voltage, current = table["v(a)"], -table["i(vlink)"]
+    law = link.link_law(params, voltage)
+    assert np.all(np.abs(current - law) <= 1e-4 * np.abs(law) + 1e-14)
+
+
+def test_compiled_shifter_matches_twin(tmp_path):
+    osdi = spice.compile_va(spice.MODEL_DIR / "level_shifter.va", tmp_path.resolve())
+    params = {**LINK, "c": CAPACITANCE, **link.SHIFTER_FIXED, **SHIFTER}
+    pwl = {name: " ".join(f"{time:g} {value:g}" for time, value in points)
+           for name, points in (("vdda", link.STRESS_VDDA), ("gnda", link.STRESS_GNDA))}
+    deck = "\n".join([
+        "* level shifter module in a stress",
+        link.cards(params),
+        ".subckt level_shifter vddd gndd vdda gnda in out outb",
+        "NLS vddd gndd vdda gnda in out outb inb level_shifter_m",
+        ".ends",
+        f"Vvdda vdda 0 pwl({pwl['vdda']})",
+        f"Vgnda gnda 0 pwl({pwl['gnda']})",
+        "Cvddd vddd 0 20p",
+        "Rin in 0 10k",
+        "Xls vddd 0 vdda gnda in out outb level_shifter",
+        ".control",
+        "tran 0.01n 100n 0 0.05n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "wrdata shifter.dat v(vdda) v(gnda) v(out) v(outb) v(xls.inb) v(vddd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    spice.run(deck, tmp_path, "shifter", osdi=[osdi], kit=False)
+    table = spice.table(tmp_path / "shifter.dat", "time")
+    time = table["time"]
+    grid = np.arange(0.0, 100e-9 + 1e-12, link.TWIN_STEP_S)
+    vdda, gnda = (np.interp(grid, *zip(*points)) for points in (link.STRESS_VDDA, link.STRESS_GNDA))
+    high, low = link.shifter_response(SHIFTER, grid, vdda, gnda, np.zeros_like(grid))
+    assert np.max(np.abs(np.interp(grid, time, table["v(outb)"]) - high)) < 0.01
+    assert np.max(np.abs(np.interp(grid, time, table["v(out)"]) - low)) < 0.01
+    assert np.max(np.abs(table["v(xls.inb)"])) < 0.01
+
+    nodes = {"vdda": table["v(vdda)"], "gnda": table["v(gnda)"], "in": np.zeros_like(time),
+             "xls.inb": table["v(xls.inb)"], "out": table["v(out)"], "outb": table["v(outb)"]}
+    assert hbm_vdda_gndd.oxide_voltage(time, nodes) == pytest.approx(np.max(high), abs=0.01)
