@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, a second review of the plan followed, and then a review of the first cut and one of the plan for the drawn core. The table keeps each failing case that held, its severity, what was done about it, and the run that covers it; rows 14 to 20 carry the review's cases 8 to 13 and 15, and the case number of the review stands in each. Schematic figures come from ``signoff sim signoff/mirail.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic``; extracted figures come from ``signoff run signoff/mirail.toml``, which simulates the drawn core from its extraction in every bench but the loop bench, and from ``signoff run signoff/esd_clamp.toml``.
+The plan was reviewed before design work by reviewers who had no part in it, a second review of the plan followed, and then a review of the first cut and one of the plan for the drawn core. The table keeps each failing case that held, its severity, what was done about it, and the run that covers it; rows 14 to 20 and 24 carry the review's cases 8 to 15, and the case number of the review stands in each. Schematic figures come from ``signoff sim signoff/mirail.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic``; extracted figures come from ``signoff run signoff/mirail.toml``, which simulates the drawn core from its extraction in every bench but the loop bench, and from ``signoff run signoff/esd_clamp.toml``. Model figures come from the model bench at the four corners in ``make datasheet-runs`` (doc/datasheet.md).
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +100,8 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
    * - 18
      - Review case 12: the flat extracted core has only vdda and gnda as ports, and under a layout fault a bench may probe only nets labelled in the top cell.
      - high
-     - vdda and gnda are labelled on TopMetal1, and det, n1, n2, gate and body on Metal3 in the top cell, so the 2 kV bench's gate probe works on the extracted core. The model's fit sources wait for the model (signoff/pending, model_fit_sources).
-     - hbm_vdda_gnda on the extracted core at four corners; the layout fault.
+     - vdda and gnda are labelled on TopMetal1, and det, n1, n2, gate and body on Metal3 in the top cell, so the 2 kV bench's gate probe works on the extracted core. The model bench fits what needs a driven gate or body on the schematic blocks (the driver's output stage, switching point, Mb and negative supply; Mn's drain sweeps at forced gates and bodies; the spreading resistance) and the rest on the extracted core from its ports and the labelled det and gate (the detector's RC from a 0.2 V supply step, Mn's current scale along its own operating path, the chain's lag behind a 0.3 A edge). The body term is off against the extracted core and checked against the schematic core, within 0.5 to 1.4% on the peak (doc/datasheet.md).
+     - hbm_vdda_gnda on the extracted core at four corners; the layout fault; the model bench, which prints every fitted parameter with the run it came from.
    * - 19
      - Review case 13: regrouping Mn as 30 fingers of 10 um an instance doubles each instance's internal bulk lift, which folded the single 240-finger instance, and a powered stress takes the pad past 5.3 V.
      - high
@@ -127,5 +127,40 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - medium
      - The patch makes the slip in the layout script's device table too, and the fault rebuilds the extraction. Note doc/notes/fault-through-extraction.md.
      - ``signoff run signoff/mirail.toml``, faults.
+   * - 24
+     - Review case 14: a model fitted only at positive drain voltage gives no current in the negative stresses, so four of the six matrix cases would print wrong figures while nothing fails.
+     - medium
+     - Mn's law is symmetric and carries its drain and source junctions, fitted from drain sweeps down to -2 V with the gate at gnda and tied to the drain; the chain carries the driver's n-wells on vdda and the drains at the gate, fitted from the driver with its supply swept to -5 V; the link's two strings are fitted both ways. Every matrix case also runs on the transistors at every corner. The worst case errors are 6.4% on the peak (VDDA to GNDA, -2 kV, ss_cold) and 14.9% on the oxide voltage (VDDA to GNDD, -2 kV, tt).
+     - model bench at every corner, rows model_matrix_peak (at most 10%) and model_matrix_oxide (at most 20%).
+   * - 25
+     - Found in the first cut: the plan counts one feedback loop, but the driver's own supply current and Mb's body drive are further paths from the chain to the rail.
+     - low
+     - The loop bench's Tian probe at the gate includes both on the transistors. The model's chain draws its output stage's current from vdda, and Mb's drive lifts body from vdda, so the model has the same paths.
+     - loop bench, row loop_stability; model bench.
+   * - 26
+     - Found while building the model: the switch's width from the DC transfer of three inverters (0.1 mV) made the model's loop chatter until the recovery deck stopped.
+     - medium
+     - The switch stands for n1 and takes its width from the first stage's transfer. Note doc/notes/model-switch-width.md.
+     - model bench, recovery run on the model at every corner.
+   * - 27
+     - Found while building the model: one switching ratio read the ramp's detector lag as a stress near 1.1 V and drew 18.8 uA on the 0.1 ms ramp (tt).
+     - medium
+     - Switching point and width are functions of the supply, fitted at nine supplies. Note doc/notes/model-switching-point-supply.md.
+     - model bench, row model_ramp_1ms.
+   * - 28
+     - Found while building the model: against the extracted core the spreading resistance stayed in the model, and the negative VDDA-to-GNDA peak was off by 13.8%.
+     - medium
+     - The model shorts body to gnda against the extracted core, as Magic does. Note doc/notes/model-body-merged.md.
+     - model bench, row model_matrix_peak.
+   * - 29
+     - Found while building the model: with one lag fitted to the fast turn-on, the model releases the unpowered stress 0.3 to 0.6 us early, after chattering for about 0.3 us, and its rail after 0.5 us reads up to 0.7 V high.
+     - low
+     - Not fixed. Two fixes made the model too stiff to simulate. The peaks, the matrix and the switch-on release are not affected, and the datasheet states the limit. Note doc/notes/model-chain-lag.md.
+     - model bench, model_rail_after_500ns_v against extracted_rail_after_500ns_v.
+   * - 30
+     - Second circuit fault: the detector's resistor written and drawn in rhigh instead of rppd, which stretches the RC about five times.
+     - high
+     - Planted as tests/faults/detector_in_rhigh.patch, built through the layout and the extraction. The model fits the longer RC from the extracted core, and its recovery run holds 0.29 A 10 us after the stress at tt.
+     - ``signoff run signoff/mirail.toml``, faults, row model_recovery.
 
 Cases that the reviewers worked and that held: the HBM peak of 1.29 A and 1.28 A in the clamp at the current peak, the stack-up at the current peak, Mn's width at ss_hot, the gate charge and Mp's size, the RC range, the ramp lag and ramp current, standby at tt, the oxide voltage at the current peak, the ground-link leakage cap and the CI time. The ground link's 3.5 V at 1.29 A did not hold once simulated with the kit's model (doc/notes/ground-link-stress-voltage.md).

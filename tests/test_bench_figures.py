@@ -139,6 +139,12 @@ def test_recovery_powered_stress(tmp_path, cases):
     assert figures["powered_turn_on_ns"] == pytest.approx((1.25 / 9) / (1.25 / 9 - 0.065), rel=1e-6)
 
 
+def test_recovery_switch_on_draw(tmp_path, cases):
+    figures = recovery.measure(recovery_case(tmp_path, cases, "inductive_worse"))
+    # 0 to 1 A over the first 0.1 us, then 1 A, in both copies
+    assert figures["switch_on_iclamp_a"] == pytest.approx(0.95, rel=1e-6)
+
+
 def test_recovery_clamp_still_on_before_the_stress(tmp_path, cases):
     figures = recovery.measure(recovery_case(tmp_path, cases, "held_on"))
     assert figures["switch_on_released"] == 0.0

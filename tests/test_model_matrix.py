@@ -56,6 +56,7 @@ def test_positive_stress_takes_the_worse_copy(tmp_path):
     figures = matrix.measure(tmp_path, "vdda_gndd_pos")
     assert figures["peak_v"] == pytest.approx(7.2)
     assert figures["vdda_gnda_peak_v"] == pytest.approx(2.2)
+    assert figures["gnda_gndd_peak_v"] == pytest.approx(4.0)
     assert figures["iclamp_peak_a"] == pytest.approx(1.29)
     assert figures["ilink_peak_a"] == pytest.approx(1.28)
     assert figures["ls_vox_max_v"] == pytest.approx(5.9)

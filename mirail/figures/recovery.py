@@ -1,10 +1,13 @@
 """Figures of the release bench: supply switched on, then a 2 kV stress at 15 us, on a stiff and on an inductive supply."""
 
-from mirail.measure import MeasurementError, crossing_time, peak, read_waveform, release_time, value_at, window_max, worst
+from mirail.measure import MeasurementError, average, crossing_time, peak, read_waveform, release_time, value_at, window_max, worst
 
 STRESS = 15e-6
 STOP = 40e-6
 QUIET = 20e-6
+
+# the clamp's draw after the switch-on, averaged over its first microsecond
+SWITCH_ON_WINDOW = 1e-6
 
 # The stress is over 2 us after its edge, 13 time constants of the HBM network.
 WINDOW = 2e-6
@@ -55,6 +58,10 @@ def measure(folder):
     figures["powered_peak_v"] = peak(time, pad, STRESS, STOP)[1]
     figures["powered_iclamp_peak_a"] = peak(time, clamp, STRESS, STRESS + WINDOW)[1]
     figures["powered_turn_on_ns"] = turn_on_time(time, clamp, stress) * 1e9
+
+    # draw after switch-on, the larger copy
+    draw = {copy: average(time, clamp, 0.0, SWITCH_ON_WINDOW) for copy, (_, clamp, _) in copies.items()}
+    figures["switch_on_iclamp_a"] = worst(draw)[1]
 
     # release after switch-on, before the stress arrives, the later copy
     before = time <= STRESS

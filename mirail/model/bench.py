@@ -37,6 +37,11 @@ def model_lines(cards):
     return "\n".join([spice.header_lines(cells=False), f".include {MODEL_NETLIST}", f".include {cards}"])
 
 
+def schematic_lines():
+    """The corner's kit libraries and the schematic core with its blocks, for the body term's check."""
+    return "\n".join([spice.header_lines(cells=False), f".include {spice.ROOT / 'cells' / 'esd_clamp.spice'}"])
+
+
 def write_cards(path, parts):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("* .model cards fitted at this corner by mirail.model.bench\n" + "\n".join(parts) + "\n")
@@ -128,6 +133,13 @@ def run(folder, out=print):
                 "extracted_iclamp_at_peak_a": transistors["iclamp_at_peak_a"],
                 "model_rail_after_500ns_v": model["rail_after_500ns_v"],
                 "extracted_rail_after_500ns_v": transistors["rail_after_500ns_v"]}
+
+    # the body term, against the schematic core, where Mb lifts body through the spreading resistance
+    cards_lift = write_cards(folder / "cards_schematic.spice", fixed + [chain.cards(parts, lift=True)])
+    model = stress.hbm(folder / "hbm_model_lift", model_lines(cards_lift), osdi)
+    schematic = stress.hbm(folder / "hbm_schematic", schematic_lines())
+    figures |= {"lift_peak_error_pct": 100 * abs(model["peak_v"] - schematic["peak_v"]) / schematic["peak_v"],
+                "model_lift_peak_v": model["peak_v"], "schematic_peak_v": schematic["peak_v"]}
 
     # ramps, model and transistors
     for name, rise in RAMPS:

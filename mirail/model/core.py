@@ -36,7 +36,7 @@ def _deck(title, chip_lines, body, control):
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 {control}
 .endc
 .end

@@ -32,7 +32,6 @@ COPIES = {"out": "xout", "outb": "xoutb"}
 NODES = ["vdda_pad", "vdda", "gnda", "gndd", "in", "xls.inb", "out", "outb"]
 CURRENTS = {"iclamp": "vclamp", "ilink": "vlink"}
 
-FIGURES = ["peak_v", "vdda_gnda_peak_v", "iclamp_peak_a", "ilink_peak_a", "ls_vox_max_v"]
 
 CHIP = """\
 .subckt stressed_chip tester extra_out=0 extra_outb=0
@@ -158,6 +157,7 @@ def measure(folder, case, record=RECORD_S):
     return {
         "peak_v": stress.sign * reach,
         "vdda_gnda_peak_v": largest(lambda nodes: nodes["vdda"] - nodes["gnda"]),
+        "gnda_gndd_peak_v": largest(lambda nodes: nodes["gnda"] - nodes["gndd"]),
         "iclamp_peak_a": largest(lambda nodes: nodes["iclamp"]),
         "ilink_peak_a": largest(lambda nodes: nodes["ilink"]),
         "ls_vox_max_v": worst(oxide)[1],

@@ -1,0 +1,336 @@
+"""doc/datasheet.md from its template and the runs of make datasheet-runs, with the datasheet's plots."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from mirail.measure import WaveformError, read_waveform  # noqa: E402
+from mirail.model.matrix import CASES, describe  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
+PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+
+# ohm between the VDDA pad and the rail, and the array wiring on each side of the clamp
+BUS_OHM = 0.5
+WIRING_OHM = 0.04
+OXIDE_LIMIT_V = 8.0
+
+# bounds of the model's case errors, as the rows model_matrix_peak and model_matrix_oxide hold them
+PEAK_BOUND_PCT = 10
+OXIDE_BOUND_PCT = 20
+
+EXTRACTED_RUN = "`make datasheet-runs`, extracted core (`signoff sim signoff/mirail.toml ... --corner tt,ss_cold,ss_hot,ff_hot`)"
+SCHEMATIC_RUN = "`make datasheet-runs`, schematic (the same with `--schematic`)"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_figures(run):
+    """Printed figures of every bench and corner of one signoff sim run, keyed by (bench, corner)."""
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise DatasheetError(f"{spec}: no run")
+    figures = {}
+    for folder in sorted(spec.glob("*/*")):
+        if not folder.is_dir() or "sample" in folder.name:
+            continue
+        corner = next((name for name in CORNERS if folder.name == name or folder.name.startswith(name + "_")), None)
+        if corner is None:
+            continue
+        values = {}
+        for log in ("post.log", "command.log"):
+            path = folder / log
+            if not path.is_file():
+                continue
+            for line in path.read_text().splitlines():
+                match = FIGURE_LINE.match(line.strip())
+                if match:
+                    values[match.group(1)] = float(match.group(2))
+        if not values:
+            raise DatasheetError(f"{folder}: the run printed no figure")
+        # The loop runs at two tail currents a corner, and only its margins are quoted, so the smaller
+        # of the two is kept.
+        key = (folder.parent.name, corner)
+        if key in figures:
+            values = {name: min(figures[key].get(name, x), x) for name, x in values.items()}
+        figures[key] = values
+    if not figures:
+        raise DatasheetError(f"{spec}: no bench printed a figure")
+    return figures
+
+
+def value(figures, bench, corner, name):
+    try:
+        return figures[(bench, corner)][name]
+    except KeyError:
+        return None
+
+
+def number(x, digits=3):
+    if x is None:
+        return "not run"
+    if x == 0:
+        return "0"
+    return f"{x:.{digits}g}"
+
+
+def table(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+# results at every corner: label, limit, bench and figure of the transistors, figure of the model bench
+RESULTS = [
+    ("Peak VDDA-GNDA, +2 kV HBM, 2 us record (V)", "at most 5.0", "hbm_vdda_gnda", "peak_v", "model_peak_v"),
+    ("Clamp current at the stress-current peak (A)", "at least 1.2", "hbm_vdda_gnda", "iclamp_at_peak_a",
+     "model_iclamp_at_peak_a"),
+    ("Highest rail after 0.5 us, unpowered stress (V)", "", "hbm_vdda_gnda", "rail_after_500ns_v",
+     "model_rail_after_500ns_v"),
+    ("Clamp current on the 0.1 ms ramp to 3.6 V (uA)", "at most 20", "ramp", "iclamp_max_ua",
+     "model_ramp_100us_iclamp_max_ua"),
+    ("Clamp current on the 1 ms ramp to 3.6 V (uA)", "at most 20 (model)", None, None,
+     "model_ramp_1ms_iclamp_max_ua"),
+    ("Clamp current from 10 us after a powered stress (uA)", "at most 20", "recovery", "iclamp_after_10us_ua",
+     "model_iclamp_after_10us_ua"),
+    ("Standby current at the corner (uA)", "at most 1 (tt, 3.3 V, 27 C), 5 (ff_hot, 3.3 V)", "standby", "idd_ua",
+     None),
+    ("Level-shifter oxide, +2 kV VDDA to GNDD (V)", "at most 8.0", "hbm_vdda_gndd", "ls_vox_max_v",
+     "model_vdda_gndd_pos_ls_vox_max_v"),
+    ("Ground-link current at 0.3 V offset (uA)", "at most 2 (ff_hot)", "glink", "ileak_ua", None),
+    ("Loop phase margin, worst over det and tail (deg)", "at least 45", "loop", "phase_margin_deg", None),
+    ("Powered 2 kV peak behind 1 uH (V)", "at most 5.0 (project)", "recovery", "powered_peak_v",
+     "model_powered_peak_v"),
+    ("Switch-on in 10 ns: clamp release (us)", "", "recovery", "switch_on_release_us",
+     "model_switch_on_release_us"),
+]
+
+
+def results(schematic, extracted):
+    rows = []
+    for label, limit, bench, name, model_name in RESULTS:
+        for corner in CORNERS:
+            cells = [label if corner == CORNERS[0] else "", limit if corner == CORNERS[0] else "", corner]
+            for run in (schematic, extracted):
+                cells.append(number(value(run, bench, corner, name)) if bench else "not simulated")
+            cells.append(number(value(extracted, "model", corner, model_name)) if model_name else "not modelled")
+            rows.append(cells)
+    return table(["figure", "limit", "corner", "schematic", "extracted", "model"], rows)
+
+
+def matrix(extracted):
+    blocks = []
+    for corner in CORNERS:
+        rows = []
+        for case in CASES:
+            get = lambda name: value(extracted, "model", corner, name)  # noqa: E731
+            peak_error = get(f"{case}_peak_error_pct")
+            oxide_error = get(f"{case}_vox_error_pct")
+            rows.append([
+                describe(case),
+                number(get(f"extracted_{case}_peak_v")), number(get(f"model_{case}_peak_v")),
+                number(peak_error, 2) + ("" if peak_error is None or peak_error <= PEAK_BOUND_PCT else ", over"),
+                number(get(f"extracted_{case}_iclamp_peak_a")), number(get(f"model_{case}_iclamp_peak_a")),
+                number(get(f"extracted_{case}_ilink_peak_a")), number(get(f"model_{case}_ilink_peak_a")),
+                number(get(f"extracted_{case}_ls_vox_max_v")), number(get(f"model_{case}_ls_vox_max_v")),
+                number(oxide_error, 2) + ("" if oxide_error is None or oxide_error <= OXIDE_BOUND_PCT else ", over"),
+            ])
+        blocks.append(f"**{corner}**\n\n" + table(
+            ["case", "peak, transistors (V)", "peak, model (V)", "error (%)", "clamp, transistors (A)",
+             "clamp, model (A)", "link, transistors (A)", "link, model (A)", "oxide, transistors (V)",
+             "oxide, model (V)", "error (%)"], rows))
+    return "\n\n".join(blocks)
+
+
+def ramps(extracted):
+    rows = []
+    for corner in CORNERS:
+        get = lambda name: value(extracted, "model", corner, name)  # noqa: E731
+        rows.append([corner, number(get("model_ramp_1ms_iclamp_max_ua")), number(get("model_ramp_100us_iclamp_max_ua")),
+                     number(get("extracted_ramp_100us_iclamp_max_ua")),
+                     number(value(extracted, "ramp", corner, "iclamp_max_ua"))])
+    return table(["corner", "1 ms, model (uA)", "0.1 ms, model (uA)", "0.1 ms, transistors in the model bench (uA)",
+                  "0.1 ms, ramp bench (uA)"], rows)
+
+
+def budget(extracted):
+    rows = []
+    for corner in CORNERS:
+        get = lambda name: value(extracted, "model", corner, f"extracted_vdda_gndd_pos_{name}")  # noqa: E731
+        clamp, link, current = get("vdda_gnda_peak_v"), get("gnda_gndd_peak_v"), get("iclamp_peak_a")
+        oxide = value(extracted, "hbm_vdda_gndd", corner, "ls_vox_max_v")
+        if None in (clamp, link, current, oxide):
+            rows.append([corner] + ["not run"] * 8)
+            continue
+        rail = clamp + link
+        rows.append([corner, f"{clamp:.2f}", f"{2 * WIRING_OHM * current:.2f}", f"{link:.2f}", f"{rail:.2f}",
+                     f"{BUS_OHM * current:.2f}", f"{oxide:.2f}", f"{OXIDE_LIMIT_V:.1f}", f"{OXIDE_LIMIT_V - oxide:.2f}"])
+    return table(["corner", "VDDA-GNDA at the rail (V)", "of which array wiring (V)", "GNDA-GNDD, ground link (V)",
+                  "sum, VDDA-GNDD at the rail (V)", "bus drop, pad side (V)", "worst oxide (V)", "limit (V)",
+                  "margin (V)"], rows)
+
+
+def hotplug(extracted):
+    rows = []
+    for corner in CORNERS:
+        get = lambda name: value(extracted, "recovery", corner, name)  # noqa: E731
+        rows.append([corner, number(get("switch_on_iclamp_a")), number(get("switch_on_release_us")),
+                     number(value(extracted, "model", corner, "model_switch_on_release_us"))])
+    return table(["corner", "clamp current, first 1 us (A)", "release (us)", "release, model (us)"], rows)
+
+
+def powered(extracted):
+    rows = []
+    for corner in CORNERS:
+        rows.append([corner, number(value(extracted, "hbm_vdda_gnda", corner, "peak_v")),
+                     number(value(extracted, "recovery", corner, "stress_peak_v")),
+                     number(value(extracted, "recovery", corner, "powered_peak_v")),
+                     number(value(extracted, "recovery", corner, "powered_turn_on_ns"))])
+    return table(["corner", "unpowered peak (V)", "powered, stiff supply (V)", "powered, 1 uH lead (V)",
+                  "turn-on behind the lead (ns)"], rows)
+
+
+MODEL_FIT = [("k", "first-stage ratio at the corner supply", "fit_k"),
+             ("R (kohm)", "detector resistor", "fit_r"),
+             ("C (pF)", "detector capacitor", "fit_c"),
+             ("tau (ns)", "chain lag", "fit_tau"),
+             ("Mn scale", "current scale on the extracted path", "fit_mn_path_scale"),
+             ("Mn path error (%)", "rms along the extracted path", "fit_error_mn_path_rms"),
+             ("body term (%)", "model with Mb against the schematic core, peak", "lift_peak_error_pct"),
+             ("peak error (%)", "model against the extracted core, 2 kV, row model_agreement", "peak_error_pct")]
+SCALE = {"fit_r": 1e-3, "fit_c": 1e12, "fit_tau": 1e9, "fit_error_mn_path_rms": 100}
+
+
+def model_fit(extracted):
+    rows = []
+    for label, about, name in MODEL_FIT:
+        cells = [label, about]
+        for corner in CORNERS:
+            x = value(extracted, "model", corner, name)
+            cells.append(number(None if x is None else x * SCALE.get(name, 1)))
+        rows.append(cells)
+    return table(["parameter", "what", *CORNERS], rows)
+
+
+def run_folder(run, bench, corner):
+    folders = sorted(Path(run, "spec", bench).glob(f"{corner}*"))
+    folders = [folder for folder in folders if "sample" not in folder.name]
+    if not folders:
+        raise DatasheetError(f"{run}: no {bench} run at {corner}")
+    return folders[0]
+
+
+def plot_hbm(extracted, target):
+    figure, (early, whole) = plt.subplots(1, 2, figsize=(9, 3.4), constrained_layout=True)
+    for corner in CORNERS:
+        wave = read_waveform(run_folder(extracted, "hbm_vdda_gnda", corner) / "hbm_vdda_gnda.dat",
+                             ["v(vdda_pad)", "i(vclamp)"], stop=2e-6)
+        for axis, stop in ((early, 50e-9), (whole, 2e-6)):
+            inside = wave["time"] <= stop
+            axis.plot(wave["time"][inside] * 1e9, wave["v(vdda_pad)"][inside], label=corner)
+    model = run_folder(extracted, "model", "tt") / "hbm_model" / "hbm_vdda_gnda.dat"
+    wave = read_waveform(model, ["v(vdda_pad)"], stop=2e-6)
+    for axis, stop in ((early, 50e-9), (whole, 2e-6)):
+        inside = wave["time"] <= stop
+        axis.plot(wave["time"][inside] * 1e9, wave["v(vdda_pad)"][inside], "k--", label="model, tt")
+        axis.set_xlabel("time (ns)")
+        axis.set_ylabel("V(VDDA pad) (V)")
+        axis.grid(alpha=0.3)
+    early.set_title("+2 kV HBM, VDDA to GNDA, extracted core", fontsize=9)
+    whole.set_title("whole 2 us record", fontsize=9)
+    whole.legend(fontsize=8)
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+def plot_ramp(extracted, target):
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), constrained_layout=True)
+    for corner in CORNERS:
+        wave = read_waveform(run_folder(extracted, "ramp", corner) / "ramp.dat", ["v(vdda_pad)", "i(vclamp)"])
+        axis.plot(wave["v(vdda_pad)"], wave["i(vclamp)"] * 1e6, label=f"{corner}, 0.1 ms")
+        wave = read_waveform(run_folder(extracted, "model", corner) / "ramp_1ms" / "ramp.dat",
+                             ["v(vdda_pad)", "i(vclamp)"])
+        axis.plot(wave["v(vdda_pad)"], wave["i(vclamp)"] * 1e6, ":", color=axis.get_lines()[-1].get_color(),
+                  label=f"{corner}, 1 ms, model")
+    axis.set_xlabel("V(VDDA pad) (V)")
+    axis.set_ylabel("clamp current (uA)")
+    axis.set_title("power-on ramp to 3.6 V, extracted core and model", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+def plot_recovery(extracted, target):
+    wave = read_waveform(run_folder(extracted, "recovery", "tt") / "recovery.dat",
+                         ["v(stiff_pad)", "i(v.xstiff.vclamp)", "v(lead_pad)", "i(v.xlead.vclamp)"])
+    time = wave["time"] * 1e6
+    figure, (volts, amps) = plt.subplots(2, 1, figsize=(6.5, 4.4), sharex=True, constrained_layout=True)
+    volts.plot(time, wave["v(stiff_pad)"], label="behind 1 ohm")
+    volts.plot(time, wave["v(lead_pad)"], label="behind 1 ohm and 1 uH")
+    amps.plot(time, wave["i(v.xstiff.vclamp)"], label="behind 1 ohm")
+    amps.plot(time, wave["i(v.xlead.vclamp)"], label="behind 1 ohm and 1 uH")
+    volts.set_ylabel("V(VDDA pad) (V)")
+    amps.set_ylabel("clamp current (A)")
+    amps.set_xlabel("time (us)")
+    volts.set_title("switch-on to 3.6 V in 10 ns, then +2 kV at 15 us, tt, extracted core", fontsize=9)
+    for axis in (volts, amps):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mirail.datasheet")
+    parser.add_argument("runs", help="folder of make datasheet-runs")
+    parser.add_argument("template")
+    parser.add_argument("target")
+    options = parser.parse_args(argv)
+    runs = Path(options.runs)
+    doc = Path(options.target).parent
+
+    try:
+        schematic = read_figures(runs / "schematic")
+        extracted = read_figures(runs / "extracted")
+        parts = {
+            "results": results(schematic, extracted),
+            "matrix": matrix(extracted),
+            "ramps": ramps(extracted),
+            "budget": budget(extracted),
+            "hotplug": hotplug(extracted),
+            "powered": powered(extracted),
+            "model_fit": model_fit(extracted),
+            "extracted_run": EXTRACTED_RUN,
+            "schematic_run": SCHEMATIC_RUN,
+            "peak_bound": str(PEAK_BOUND_PCT),
+            "oxide_bound": str(OXIDE_BOUND_PCT),
+        }
+        plot_hbm(runs / "extracted", doc / "datasheet_hbm.png")
+        plot_ramp(runs / "extracted", doc / "datasheet_ramp.png")
+        plot_recovery(runs / "extracted", doc / "datasheet_recovery.png")
+    except (DatasheetError, WaveformError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    template = Path(options.template).read_text()
+    unknown = sorted(set(PLACEHOLDER.findall(template)) - set(parts))
+    if unknown:
+        print(f"datasheet: the template asks for {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    text = PLACEHOLDER.sub(lambda match: parts[match.group(1)], template)
+    Path(options.target).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

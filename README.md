@@ -38,11 +38,14 @@ Two columns, each naming its run. Schematic: `signoff sim signoff/mirail.toml BE
 | Whole circuit works, typical | 1 | 1 | 1 | scheme |
 | Whole circuit works | 1 | 1, every corner | 1, every corner | scheme |
 | Loop phase margin at 30 mA and 300 mA, det 0.5 to 3.6 V | at least 45 deg | 49.0 deg, ss_cold, 300 mA, det 2.4 V | the same (schematic blocks) | loop |
-| Model against transistors | at most 10% | not measured, no model yet | not measured | model |
+| Model against the extracted core, 2 kV peak | at most 10% | | 0.42% worst, tt (model bench) | model |
+| Model against transistors, stress matrix, worst case (project) | peak at most 10%, oxide at most 20% | | 6.4% peak, ss_cold; 14.9% oxide, tt | model |
+| Model: clamp current on the 1 ms ramp to 3.6 V (project) | at most 20 uA | | 2.1 uA, ff_hot | model |
+| Model: clamp current from 10 us after a powered stress (project) | at most 20 uA | | 1.8 uA, ff_hot | model |
 | Level shifter switches (project row) | 1 | 1, every corner | 1, every corner | ls_switch |
 | Powered 2 kV peak, 3.6 V behind 1 uH (project, pending) | at most 5.0 V | 6.58 V, ss_hot, missed | 6.80 V, ss_hot, missed | recovery |
 
-The drawn core's own configuration, `signoff run signoff/esd_clamp.toml`, runs the kit's DRC and LVS, the extraction and the locked 2 kV peak on the extracted core (2.85 to 3.61 V over the four corners) and ends SIGNOFF PASS. `signoff run signoff/mirail.toml` ends SIGNOFF OPEN, with the model's row open.
+The drawn core's own configuration, `signoff run signoff/esd_clamp.toml`, runs the kit's DRC and LVS, the extraction and the locked 2 kV peak on the extracted core (2.85 to 3.61 V over the four corners) and ends SIGNOFF PASS. `signoff run signoff/mirail.toml` ends SIGNOFF OPEN: every row is met, and what stays open is the project's own list in `signoff/pending`. The full datasheet, with every figure at every corner in schematic, extracted and model columns, the clamp-voltage budget, the powered stress and hot-plug, is [doc/datasheet.md](doc/datasheet.md).
 
 Other figures the benches print: the clamp takes half the stress current 1.41 to 1.45 ns into the edge (extracted; 1.26 to 1.35 ns schematic), the unpowered stress releases at 1.35 to 1.48 us with 0.1 to 0.2 mA left, and the rail stays below 1.03 V after 0.5 us (extracted). With the supply switched on in 10 ns the clamp fires and releases 4.5 to 8.7 us later (extracted). The ground link holds 4.13 V at 1.29 A (ss_cold, glink, schematic). Each block's benches ran once at nine further crossings of the ranges without a miss (doc/crossings.md, `make crossings`, schematic).
 
@@ -60,7 +63,11 @@ The design follows the RC-triggered VDD-to-VSS clamp with substrate triggering a
 
 ## Status
 
-Every block is transistors. The clamp core is drawn and re-simulated from its extraction; the ground link and the level shifter are schematic. The behavioural model, the six-stress matrix and the datasheet are not written yet, the powered 2 kV peak misses the project's 5.0 V, and two budgets of the plan are missed (the ground link's 3.5 V at 1.29 A, and the first-stage ratio's 0.8 at ff_hot). What is open stands in `signoff/pending`, which CI prints.
+Every block is transistors. The clamp core is drawn and re-simulated from its extraction; the ground link and the level shifter are schematic. The behavioural model is fitted at every corner and agrees with the extracted core on the 2 kV peak within 0.42%. The powered 2 kV peak misses the project's 5.0 V, and two budgets of the plan are missed (the ground link's 3.5 V at 1.29 A, and the first-stage ratio's 0.8 at ff_hot). These three stand in `signoff/pending`, which CI prints, each with its best figure and its attempts. The IP contains no logic, so there is no logic bench, synthesis flow or logic fault.
+
+## Model
+
+The Verilog-A model under `model/` has one module a block (detector, chain, Mn, Mb's body drive, ground link, level shifter), with `model/mirail.spice` wiring them into subcircuits of the cells' own names and ports. The model bench, `python3 -m mirail.model.bench`, runs in `signoff run` at every corner. It fits every parameter afresh from block runs at that corner (the schematic driver, array, link and level shifter where a gate or body must be driven, the extracted core for the detector's RC, Mn's current along its own path and the chain's lag), compiles the modules with OpenVAF, and prints each parameter with the run it came from. It then runs the 2 kV stress against the extracted core (row model_agreement), the 1 ms and 0.1 ms ramps, the switch-on and powered stress, and the six-stress matrix (VDDA to GNDA, VDDA to GNDD with GNDA floating, GNDA to GNDD, both polarities) on the model and on the transistors, with each case's error. The second planted circuit fault, tests/faults/detector_in_rhigh.patch, draws the detector's resistor in rhigh, and the model's recovery row catches it. The model's limits are in the datasheet.
 
 ## Blocks
 
@@ -90,7 +97,7 @@ Two commands do all set-up, including a Python venv in `build/venv`:
 | `make hbm` | draws and extracts the core, runs the +2 kV VDDA-to-GNDA stress at typical on it and writes `doc/hbm_vdda_gnda_tt.png` |
 | `make test` | draws the core, runs the pytest cases, then `signoff run` on every configuration in `signoff/` (signoff/esd_clamp.toml for the drawn core, signoff/mirail.toml for the whole) |
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout (its PCells draw the devices), Magic (extraction, through signoff), gdstk and the klayout Python module (both in requirements.txt), and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While the items of `signoff/pending` stand, a run ends `SIGNOFF OPEN`. `.ci/run` installs the Debian packages it needs and runs `make test`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, OpenVAF (the model), KLayout (its PCells draw the devices), Magic (extraction, through signoff), gdstk, SciPy and the klayout Python module (in requirements.txt), and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While the items of `signoff/pending` stand, a run ends `SIGNOFF OPEN`. `.ci/run` installs the Debian packages it needs and runs `make test`.
 
 `make tables` builds the device tables and `make sizes` prints the sizes. While designing, one bench at one corner runs with `signoff sim signoff/mirail.toml BENCH --corner tt`.
 
@@ -101,6 +108,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout (its PC
 | `make crossings` | outside CI: each block's benches once at nine crossings of the ranges beyond the four corners, schematic, into doc/crossings.md |
 | `make mismatch` | outside CI: 100 fixed-seed mismatch samples of hbm_vdda_gnda, ramp, recovery and ratio at tt, ss_hot and ff_hot, schematic, into doc/mismatch.md |
 | `make fold` | outside CI: Mn alone from 3 to 6 V and the extracted core from 4.5 to 6 V, for where the drain current folds |
+| `make datasheet` | outside CI: every bench and the model bench at the four corners, extracted and schematic (`make datasheet-runs`), then doc/datasheet.md from doc/datasheet.template.md with its plots |
 
 The loop bench simulates the schematic driver and array even where the core is drawn, because it breaks the loop at the gate of Mn, which the flat extracted core does not offer; it says so in its deck and its log.
 
@@ -110,7 +118,8 @@ The loop bench simulates the schematic driver and array even where the core is d
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
 | `benches/` | one ngspice deck a bench |
-| `mirail/` | measurement (`measure.py`), each bench's figures (`figures/`), sizing (`sizing/`) and plots |
+| `mirail/` | measurement (`measure.py`), each bench's figures (`figures/`), sizing (`sizing/`), the model's fits and bench (`model/`), plots and the datasheet generator |
+| `model/` | the Verilog-A modules and the model's subcircuits |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `layout/` | the layout script of esd_clamp and the KLayout script that draws the kit's PCells for it |
 | `sweeps/` | the crossings, mismatch and fold runs outside CI |
