@@ -18,6 +18,7 @@ from pathlib import Path  # noqa: E402
 from mirail.measure import MeasurementError, WaveformError  # noqa: E402
 from mirail.model import chain, core, link, matrix, mn, spice, stress
 from mirail.model.fit import FitError  # noqa: E402
+from mirail.post import report  # noqa: E402
 
 MODEL_NETLIST = spice.MODEL_DIR / "mirail.spice"
 
@@ -165,7 +166,9 @@ def run(folder, out=print):
     figures["matrix_vox_error_pct"] = max(figures[f"{case}_vox_error_pct"] for case in matrix.CASES)
 
     # switch-on and powered stress, model
-    switch_on = stress.recovery(folder / "recovery_model", model_lines(cards), osdi)
+    # The chain's state moves in under a nanosecond. With the bench's 10 ns steps, Newton failed at
+    # the stress edge at tt on one fit and not on another that differed in the eighth digit.
+    switch_on = stress.recovery(folder / "recovery_model", model_lines(cards), osdi, max_step=1e-9)
     for key in ("switch_on_release_us", "iclamp_after_10us_ua", "powered_peak_v", "stress_peak_v"):
         if key in switch_on:
             figures[f"model_{key}"] = switch_on[key]
@@ -202,13 +205,7 @@ def main(argv=None):
     except (spice.SimulationError, FitError, WaveformError, MeasurementError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures, "model")
 
 
 if __name__ == "__main__":

@@ -68,7 +68,18 @@ def ramp(folder, chip_lines, rise, osdi=(), vdd=RAMP_VDD):
     return {"iclamp_max_a": current, "at_s": at, "final_v": float(wave["v(vdda_pad)"][-1])}
 
 
-def recovery(folder, chip_lines, osdi=()):
-    """The recovery bench: switch-on in 10 ns, then a 2 kV stress at 15 us, stiff and inductive supply."""
-    spice.run(bench_deck("recovery", chip_lines), folder, "recovery", osdi=osdi)
+RECOVERY_TRAN = ".tran 0.1n 40u 0 10n"
+
+
+def recovery(folder, chip_lines, osdi=(), max_step=None):
+    """The recovery bench: switch-on in 10 ns, then a 2 kV stress at 15 us, stiff and inductive supply.
+
+    max_step replaces the bench's own cap on the time step.
+    """
+    deck = bench_deck("recovery", chip_lines)
+    if max_step is not None:
+        if RECOVERY_TRAN not in deck:
+            raise spice.SimulationError("benches/recovery.sp: the transient is not the one expected")
+        deck = deck.replace(RECOVERY_TRAN, RECOVERY_TRAN.rsplit(" ", 1)[0] + f" {max_step:g}")
+    spice.run(deck, folder, "recovery", osdi=osdi)
     return recovery_figures.measure(Path(folder))
