@@ -35,10 +35,14 @@ def main(argv=None):
         print(f"post {options.bench}: {error}", file=sys.stderr)
         return 1
 
-    # A figure that is not a finite number is a failed measurement, never a value.
+    return report(figures, f"post {options.bench}")
+
+
+def report(figures, label):
+    """Print the figures as signoff reads them; 1 when one is not a finite number, a failed measurement."""
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"post {options.bench}: {name} is {value}", file=sys.stderr)
+            print(f"{label}: {name} is {value}", file=sys.stderr)
             return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

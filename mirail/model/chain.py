@@ -29,18 +29,7 @@ def corner_vdd():
 
 
 def _deck(title, body, control):
-    return f"""{title}
-{spice.header_lines()}
-.include {DRIVER}
-{body}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-{control}
-.endc
-.end
-"""
+    return spice.deck(title, f"{spice.header_lines()}\n.include {DRIVER}", body, control, digits=7)
 
 
 def runs(folder):

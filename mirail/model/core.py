@@ -29,26 +29,12 @@ XCLAMP vdda_port gnda_clamp esd_clamp
 """
 
 
-def _deck(title, chip_lines, body, control):
-    return f"""{title}
-{chip_lines}
-{body}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-{control}
-.endc
-.end
-"""
-
-
 def rc_deck(chip_lines, vdd):
     body = f"""Vsup vdda_port 0 pwl 0 {vdd} 1u {vdd} 1.001u {vdd + STEP_V}
 XCLAMP vdda_port 0 esd_clamp"""
     control = f"""tran 2n {1e-6 + RC_RECORD} 0 20n
 wrdata rc.dat i(vsup) v(xclamp.det)"""
-    return _deck("extracted core: supply step for the detector", chip_lines, body, control)
+    return spice.deck("extracted core: supply step for the detector", chip_lines, body, control)
 
 
 def path_deck(chip_lines):
@@ -56,7 +42,7 @@ def path_deck(chip_lines):
 {RAIL}"""
     control = f"""tran 0.2n {PATH_RISE} 0 0.5n
 wrdata path.dat v(vdda_port) v(gnda_clamp) v(xclamp.gate) i(vclamp)"""
-    return _deck("extracted core: current ramp along Mn's operating path", chip_lines, body, control)
+    return spice.deck("extracted core: current ramp along Mn's operating path", chip_lines, body, control)
 
 
 def edge_deck(chip_lines):
@@ -64,7 +50,7 @@ def edge_deck(chip_lines):
 {RAIL}"""
     control = f"""tran 0.02n {EDGE_RECORD} 0 0.05n
 wrdata edge.dat v(vdda) v(xclamp.gate)"""
-    return _deck("extracted core: fast supply edge", chip_lines, body, control)
+    return spice.deck("extracted core: fast supply edge", chip_lines, body, control)
 
 
 def runs(folder, vdd):

@@ -35,18 +35,7 @@ BODY_SMOOTH = 0.05
 # block runs
 
 def _deck(title, body, control):
-    return f"""{title}
-{spice.header_lines()}
-.include {ARRAY}
-{body}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-{control}
-.endc
-.end
-"""
+    return spice.deck(title, f"{spice.header_lines()}\n.include {ARRAY}", body, control, digits=8)
 
 
 def _dc_runs(folder):

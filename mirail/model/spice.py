@@ -114,6 +114,21 @@ def table(path, scale):
     return {name.lower(): np.asarray(data[:, i], dtype=float) for i, name in enumerate(header)}
 
 
+def deck(title, lines, body, control, digits=12):
+    """A batch deck: title, include lines, circuit, and a control block whose wrdata names its vectors."""
+    return f"""{title}
+{lines}
+{body}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt={digits}
+{control}
+.endc
+.end
+"""
+
+
 def header_lines(cells=True):
     """The corner's models, temperature and options, and the cells (cells=True), from signoff's files."""
     lines = []
