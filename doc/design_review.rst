@@ -155,7 +155,7 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
    * - 29
      - Found while building the model: with one lag fitted to the fast turn-on, the model releases the unpowered stress 0.3 to 0.6 us early, after chattering for about 0.3 us, and its rail after 0.5 us reads up to 0.7 V high.
      - low
-     - Not fixed. Two fixes made the model too stiff to simulate. The peaks, the matrix and the switch-on release are not affected, and the datasheet states the limit. Note doc/notes/model-chain-lag.md.
+     - Not fixed. Three fixes made the model too stiff to simulate. The peaks, the matrix and the switch-on release are not affected, and the datasheet states the limit. Note doc/notes/model-chain-lag.md.
      - model bench, model_rail_after_500ns_v against extracted_rail_after_500ns_v.
    * - 30
      - Second circuit fault: the detector's resistor written and drawn in rhigh instead of rppd, which stretches the RC about five times.

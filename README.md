@@ -45,7 +45,7 @@ Two columns, each naming its run. Schematic: `signoff sim signoff/mirail.toml BE
 | Level shifter switches (project row) | 1 | 1, every corner | 1, every corner | ls_switch |
 | Powered 2 kV peak, 3.6 V behind 1 uH (project, pending) | at most 5.0 V | 6.58 V, ss_hot, missed | 6.80 V, ss_hot, missed | recovery |
 
-The drawn core's own configuration, `signoff run signoff/esd_clamp.toml`, runs the kit's DRC and LVS, the extraction and the locked 2 kV peak on the extracted core (2.85 to 3.61 V over the four corners) and ends SIGNOFF PASS. `signoff run signoff/mirail.toml` ends SIGNOFF OPEN: every row is met, and what stays open is the project's own list in `signoff/pending`. The full datasheet, with every figure at every corner in schematic, extracted and model columns, the clamp-voltage budget, the powered stress and hot-plug, is [doc/datasheet.md](doc/datasheet.md).
+The drawn core's own configuration, `signoff run signoff/esd_clamp.toml`, runs the kit's DRC and LVS, the extraction and the locked 2 kV peak on the extracted core (2.85 to 3.61 V over the four corners) and ends SIGNOFF PASS. `signoff run signoff/mirail.toml` ends SIGNOFF PASS: every row is met at every corner and both planted circuit faults are caught. What stays open is the project's own list in `signoff/pending`: the powered 2 kV peak against the project's 5.0 V and two budgets of the plan. The full datasheet, with every figure at every corner in schematic, extracted and model columns, the clamp-voltage budget, the powered stress and hot-plug, is [doc/datasheet.md](doc/datasheet.md).
 
 Other figures the benches print: the clamp takes half the stress current 1.41 to 1.45 ns into the edge (extracted; 1.26 to 1.35 ns schematic), the unpowered stress releases at 1.35 to 1.48 us with 0.1 to 0.2 mA left, and the rail stays below 1.03 V after 0.5 us (extracted). With the supply switched on in 10 ns the clamp fires and releases 4.5 to 8.7 us later (extracted). The ground link holds 4.13 V at 1.29 A (ss_cold, glink, schematic). Each block's benches ran once at nine further crossings of the ranges without a miss (doc/crossings.md, `make crossings`, schematic).
 
@@ -97,7 +97,7 @@ Two commands do all set-up, including a Python venv in `build/venv`:
 | `make hbm` | draws and extracts the core, runs the +2 kV VDDA-to-GNDA stress at typical on it and writes `doc/hbm_vdda_gnda_tt.png` |
 | `make test` | draws the core, runs the pytest cases, then `signoff run` on every configuration in `signoff/` (signoff/esd_clamp.toml for the drawn core, signoff/mirail.toml for the whole) |
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, OpenVAF (the model), KLayout (its PCells draw the devices), Magic (extraction, through signoff), gdstk, SciPy and the klayout Python module (in requirements.txt), and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While the items of `signoff/pending` stand, a run ends `SIGNOFF OPEN`. `.ci/run` installs the Debian packages it needs and runs `make test`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, OpenVAF (the model), KLayout (its PCells draw the devices), Magic (extraction, through signoff), gdstk, SciPy and the klayout Python module (in requirements.txt), and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A row listed in `signoff/pending` under `mirail:` turns a miss into `SIGNOFF OPEN`; the project's own items there, which no signoff row judges, are printed by CI. `.ci/run` installs the Debian packages it needs and runs `make test`.
 
 `make tables` builds the device tables and `make sizes` prints the sizes. While designing, one bench at one corner runs with `signoff sim signoff/mirail.toml BENCH --corner tt`.
 

@@ -42,7 +42,7 @@ Every figure comes from one of three netlists. The schematic column is `make dat
 |  |  | ff_hot | 1.28 | 1.28 | 1.28 |
 | Highest rail after 0.5 us, unpowered stress (V) |  | tt | 0.932 | 0.944 | 1.32 |
 |  |  | ss_cold | 1.02 | 1.03 | 1.73 |
-|  |  | ss_hot | 1 | 1.02 | 1.49 |
+|  |  | ss_hot | 1 | 1.02 | 1.48 |
 |  |  | ff_hot | 0.84 | 0.857 | 0.893 |
 | Clamp current on the 0.1 ms ramp to 3.6 V (uA) | at most 20 | tt | 1.18 | 1.39 | 0.434 |
 |  |  | ss_cold | 1.43 | 1.68 | 0.396 |
@@ -53,7 +53,7 @@ Every figure comes from one of three netlists. The schematic column is `make dat
 |  |  | ss_hot | not simulated | not simulated | 0.065 |
 |  |  | ff_hot | not simulated | not simulated | 2.1 |
 | Clamp current from 10 us after a powered stress (uA) | at most 20 | tt | 0.00178 | 0.00209 | 0.00154 |
-|  |  | ss_cold | 0.000276 | 0.000314 | 0.000182 |
+|  |  | ss_cold | 0.000276 | 0.000314 | 0.000181 |
 |  |  | ss_hot | 0.0491 | 0.0491 | 0.0248 |
 |  |  | ff_hot | 0.715 | 0.715 | 1.85 |
 | Standby current at the corner (uA) | at most 1 (tt, 3.3 V, 27 C), 5 (ff_hot, 3.3 V) | tt | 0.000839 | 0.000852 | not modelled |
@@ -171,7 +171,7 @@ In the stress matrix, every case runs on the model and on the transistors (extra
 | VDDA to GNDA, -2 kV | -4.26 | -3.99 | 6.4 | -1.29 | -1.28 | 3.04e-06 | 0 | 2.97 | 2.97 | 0.29 |
 | VDDA to GNDD, +2 kV | 6.95 | 6.93 | 0.2 | 1.29 | 1.29 | 1.29 | 1.29 | 6.3 | 6.02 | 4.5 |
 | VDDA to GNDD, -2 kV | -8.37 | -8.1 | 3.2 | -1.28 | -1.28 | -1.28 | -1.28 | 4.15 | 4.76 | 15 |
-| GNDA to GNDD, +2 kV | 4.12 | 4.12 | 0.032 | -1.18e-07 | -2.49e-12 | 1.29 | 1.29 | 4.12 | 4.15 | 0.68 |
+| GNDA to GNDD, +2 kV | 4.12 | 4.12 | 0.032 | -1.18e-07 | -2.48e-12 | 1.29 | 1.29 | 4.12 | 4.15 | 0.68 |
 | GNDA to GNDD, -2 kV | -4.12 | -4.12 | 0.028 | -1.9e-07 | -3.97e-09 | -1.29 | -1.29 | 4.12 | 4.12 | 0.013 |
 
 **ss_hot**
@@ -182,7 +182,7 @@ In the stress matrix, every case runs on the model and on the transistors (extra
 | VDDA to GNDA, -2 kV | -5.27 | -5.18 | 1.7 | -1.28 | -1.28 | 4.78e-06 | 0 | 3.59 | 3.48 | 3 |
 | VDDA to GNDD, +2 kV | 7.36 | 7.33 | 0.3 | 1.29 | 1.29 | 1.29 | 1.29 | 6.23 | 5.88 | 5.7 |
 | VDDA to GNDD, -2 kV | -9.03 | -8.94 | 0.96 | -1.28 | -1.28 | -1.28 | -1.28 | 4.33 | 4.72 | 9 |
-| GNDA to GNDD, +2 kV | 3.77 | 3.77 | 0.006 | -9.48e-08 | -3.19e-13 | 1.29 | 1.29 | 3.77 | 3.78 | 0.068 |
+| GNDA to GNDD, +2 kV | 3.77 | 3.77 | 0.006 | -9.48e-08 | -2.83e-13 | 1.29 | 1.29 | 3.77 | 3.78 | 0.068 |
 | GNDA to GNDD, -2 kV | -3.77 | -3.77 | 0.0061 | -1.01e-07 | -1.56e-10 | -1.29 | -1.29 | 3.77 | 3.77 | 0.056 |
 
 **ff_hot**
