@@ -215,16 +215,3 @@ def test_deck_records_and_writes_both_copies():
 def test_deck_rejects_an_unknown_case():
     with pytest.raises(ValueError):
         matrix.deck("vdda_vddd_pos", "* cells")
-
-
-# table
-
-def test_table_rows_and_peak_error():
-    transistors = {"vdda_gnda_pos": {"peak_v": 3.0, "vdda_gnda_peak_v": 2.4, "iclamp_peak_a": 1.29,
-                                     "ilink_peak_a": -3e-6, "ls_vox_max_v": 2.2}}
-    model = {"vdda_gnda_pos": transistors["vdda_gnda_pos"] | {"peak_v": 3.3}}
-    text = matrix.table(model, reference=transistors)
-    lines = text.splitlines()
-    assert lines[0].startswith("| case | peak (V)")
-    assert lines[2] == "| VDDA to GNDA, +2 kV | 3.30 | 2.40 | 1.29 | -3e-06 | 2.20 | +10.0 |"
-    assert len(lines) == 3

@@ -32,6 +32,10 @@ LINK_ERRORS = ("worst_decade", "leak_forward", "leak_reverse", "stress_forward_v
                "ls_oxide")
 
 
+def error_pct(model, reference):
+    return 100 * abs(model - reference) / abs(reference)
+
+
 def model_lines(cards):
     """Include lines of the model: the corner's kit libraries (for the benches' own parts), the
     model's subcircuits and the fitted cards."""
@@ -127,8 +131,8 @@ def run(folder, out=print):
     cards = write_cards(folder / "cards_extracted.spice", fixed + [chain.cards(parts, lift=False)])
     model = stress.hbm(folder / "hbm_model", model_lines(cards), osdi)
     transistors = stress.hbm(folder / "hbm_extracted", spice.header_lines())
-    error = 100 * abs(model["peak_v"] - transistors["peak_v"]) / transistors["peak_v"]
-    figures |= {"peak_error_pct": error, "model_peak_v": model["peak_v"],
+    figures |= {"peak_error_pct": error_pct(model["peak_v"], transistors["peak_v"]),
+                "model_peak_v": model["peak_v"],
                 "extracted_peak_v": transistors["peak_v"],
                 "model_iclamp_at_peak_a": model["iclamp_at_peak_a"],
                 "extracted_iclamp_at_peak_a": transistors["iclamp_at_peak_a"],
@@ -139,7 +143,7 @@ def run(folder, out=print):
     cards_lift = write_cards(folder / "cards_schematic.spice", fixed + [chain.cards(parts, lift=True)])
     model = stress.hbm(folder / "hbm_model_lift", model_lines(cards_lift), osdi)
     schematic = stress.hbm(folder / "hbm_schematic", schematic_lines())
-    figures |= {"lift_peak_error_pct": 100 * abs(model["peak_v"] - schematic["peak_v"]) / schematic["peak_v"],
+    figures |= {"lift_peak_error_pct": error_pct(model["peak_v"], schematic["peak_v"]),
                 "model_lift_peak_v": model["peak_v"], "schematic_peak_v": schematic["peak_v"]}
 
     # ramps, model and transistors
@@ -157,10 +161,8 @@ def run(folder, out=print):
             figures[f"model_{case}_{key}"] = value
         for key, value in transistors.items():
             figures[f"extracted_{case}_{key}"] = value
-        figures[f"{case}_peak_error_pct"] = 100 * abs(model["peak_v"] - transistors["peak_v"]) / abs(
-            transistors["peak_v"])
-        figures[f"{case}_vox_error_pct"] = 100 * abs(model["ls_vox_max_v"] - transistors["ls_vox_max_v"]) / abs(
-            transistors["ls_vox_max_v"])
+        figures[f"{case}_peak_error_pct"] = error_pct(model["peak_v"], transistors["peak_v"])
+        figures[f"{case}_vox_error_pct"] = error_pct(model["ls_vox_max_v"], transistors["ls_vox_max_v"])
 
     figures["matrix_peak_error_pct"] = max(figures[f"{case}_peak_error_pct"] for case in matrix.CASES)
     figures["matrix_vox_error_pct"] = max(figures[f"{case}_vox_error_pct"] for case in matrix.CASES)

@@ -33,31 +33,17 @@ def hbm(folder, chip_lines, osdi=(), volts=2000.0, kit=True):
     return hbm_vdda_gnda.measure(Path(folder))
 
 
+RAMP_SOURCE = "Vsup sup 0 pwl 0 0 100u {vdd}"
+RAMP_TRAN = ".tran 10n 120u 0 100n"
+
+
 def ramp_deck(chip_lines, rise, vdd=RAMP_VDD):
-    """The ramp bench's circuit with a supply ramp of rise seconds, recorded to 1.2 times rise."""
-    return f"""ramp to {vdd:g} V in {rise:g} s
-{chip_lines}
-Vsup sup 0 pwl 0 0 {rise:g} {vdd:g}
-Rsup sup vdda_pad 1
-
-XRBUS vdda_pad vdda Rparasitic R=0.5
-XCDEC vdda 0 cap_cmim w=182.6u l=182.6u
-
-XRWA vdda vdda_clamp Rparasitic R=0.04
-XRWG gnda_clamp 0 Rparasitic R=0.04
-Vclamp vdda_clamp vdda_port 0
-XCLAMP vdda_port gnda_clamp esd_clamp
-
-.tran {rise / 1e4:g} {1.2 * rise:g} 0 {rise / 1e3:g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata ramp.dat v(vdda_pad) i(vclamp)
-.endc
-.end
-"""
+    """The ramp bench with a supply ramp of rise seconds to vdd, recorded to 1.2 times rise."""
+    deck = bench_deck("ramp", chip_lines)
+    if RAMP_SOURCE not in deck or RAMP_TRAN not in deck:
+        raise spice.SimulationError("benches/ramp.sp: the supply or the transient is not the one expected")
+    deck = deck.replace(RAMP_SOURCE, f"Vsup sup 0 pwl 0 0 {rise:g} {vdd:g}")
+    return deck.replace(RAMP_TRAN, f".tran {rise / 1e4:g} {1.2 * rise:g} 0 {rise / 1e3:g}")
 
 
 def ramp(folder, chip_lines, rise, osdi=(), vdd=RAMP_VDD):
