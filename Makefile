@@ -13,9 +13,10 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 JOBS ?= 4
 SWEEPS := sweeps/sweeps.toml
 CROSSINGS := ss_cold_wcs ss_hot_wcs ff_hot_3v0 ff_cold_bcs ff_hot_bcs sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := hbm_vdda_gnda ramp recovery standby loop scheme ratio glink ls_switch hbm_vdda_gndd
+CROSSING_BENCHES := hbm_vdda_gnda ramp recovery standby loop scheme ratio glink ls_switch hbm_vdda_gndd \
+	hbm_vddd_gndd ramp_vddd recovery_vddd standby_vddd loop_vddd ratio_vddd
 MISMATCH_CORNERS := tt ss_hot ff_hot
-MISMATCH_BENCHES := hbm_vdda_gnda ramp recovery ratio
+MISMATCH_BENCHES := hbm_vdda_gnda ramp recovery ratio hbm_vddd_gndd ramp_vddd recovery_vddd ratio_vddd
 MISMATCH_SAMPLES := 100
 
 .PHONY: all setup hbm test pytest signoff tables sizes crossings mismatch fold datasheet-runs datasheet clean

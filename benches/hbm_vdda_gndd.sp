@@ -1,9 +1,10 @@
-* hbm_vdda_gndd: +2 kV HBM from the VDDA pad to the GNDD pad, GNDA and VDDD floating, unpowered chip
+* hbm_vdda_gndd: +2 kV HBM from the VDDA pad to the GNDD pad, every other pad floating, unpowered chip
 .include ../cells/esd_clamp.spice
 
 * The latch NMOS stay off during this stress, so a symmetric latch would sit with both
 * outputs a threshold below VDDA. Each copy of the chip carries 10 fF more on one output,
 * which tips its latch the other way, and the post takes the worse of the two.
+* The stress matrix (python3 -m mirail.matrix) runs this chip with its stress moved between pads.
 .subckt stressed_chip tester extra_out=0 extra_outb=0
 
 * HBM network: 100 pF behind 1500 ohm, 2 kV edge in 10 ns
@@ -11,24 +12,40 @@ Vhbm hbm tester pwl 0 0 10n 2k
 Chbm hbm hbm_c 100p
 Rhbm hbm_c vdda_pad 1500
 
-* GNDD pad, the stress return
+* stress return
 Vreturn gndd tester 0
 
 * VDDA bus and on-chip decoupling
 XRBUS vdda_pad vdda Rparasitic R=0.5
 XCDEC vdda gnda cap_cmim w=182.6u l=182.6u
 
-* clamp and its array wiring
+* VDDA clamp and its reverse diode, each behind its array wiring
 XRWA vdda vdda_clamp Rparasitic R=0.04
-XRWG gnda_clamp gnda Rparasitic R=0.04
 Vclamp vdda_clamp vdda_port 0
 XCLAMP vdda_port gnda_clamp esd_clamp
+XRWG gnda_clamp gnda Rparasitic R=0.04
+XRDA vdda vdda_diode Rparasitic R=0.04
+Vdiode vdda_diode vdda_diode_port 0
+XDIODE vdda_diode_port gnda_diode reverse_diode
+XRDG gnda_diode gnda Rparasitic R=0.04
 
-* ground link, GNDA to GNDD
-XLINK gnda gndd ground_link
+* ground link, current counted from GNDA to GNDD
+Vlink gnda gnda_link 0
+XLINK gnda_link gndd ground_link
 
-* VDDD floats on its own decoupling, 20 pF
+* VDDD bus and on-chip decoupling, 20 pF
+XRBUSD vddd_pad vddd Rparasitic R=0.5
 XCDD vddd gndd cap_cmim w=115.5u l=115.5u
+
+* VDDD clamp and its reverse diode, each behind its array wiring
+XRWD vddd vddd_clamp Rparasitic R=0.04
+Vclamp12 vddd_clamp vddd_port 0
+XCLAMP12 vddd_port gndd_clamp esd12_clamp
+XRWE gndd_clamp gndd Rparasitic R=0.04
+XRDD vddd vddd_diode Rparasitic R=0.04
+Vdiode12 vddd_diode vddd_diode_port 0
+XDIODE12 vddd_diode_port gndd_diode reverse_diode
+XRDE gndd_diode gndd Rparasitic R=0.04
 
 * level shifter, input held low by its driver's output resistance
 Rin in gndd 10k

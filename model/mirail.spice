@@ -15,3 +15,6 @@ NLINK gnda gndd ground_link_m
 .subckt level_shifter vddd gndd vdda gnda in out outb
 NLS vddd gndd vdda gnda in out outb inb level_shifter_m
 .ends level_shifter
+
+* The kit's ESD diode is a compact diode law already, so the model takes the cell itself.
+.include ../cells/reverse_diode.spice

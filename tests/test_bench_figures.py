@@ -6,25 +6,7 @@ import pytest
 
 from mirail.figures import hbm_vdda_gnda, ramp, recovery, scheme, standby
 from mirail.measure import MeasurementError, WaveformError
-
-
-def write(path, time, signals):
-    names = ["time", *signals]
-    columns = [time, *signals.values()]
-    lines = [" ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .7e}" for value in row) for row in zip(*columns)]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def shape(time, points):
-    """Piecewise-linear signal through (time, value) points."""
-    times, values = zip(*points)
-    return np.interp(time, times, values)
-
-
-def grid(*pieces):
-    """Sample times: each piece is (start, stop, step); breakpoints fall on samples."""
-    return np.unique(np.round(np.concatenate([np.arange(start, stop + step / 2, step) for start, stop, step in pieces]), 15))
+from waves import grid, shape, write
 
 
 # HBM, VDDA to GNDA
@@ -187,15 +169,20 @@ def test_standby_averages_after_20_us(tmp_path):
 
 # whole circuit
 
-def scheme_wave(tmp_path, share=0.98, ramp_peak=2e-6):
+def scheme_wave(tmp_path, shares=(0.98, 0.97), ramp_peaks=(2e-6, 0.3e-6)):
     time = grid((0, 20e-9, 0.1e-9), (20e-9, 2e-6, 10e-9), (2e-6, 120e-6, 0.5e-6))
     stress = shape(time, [(0, 0), (10e-9, 1.3), (1e-6, 0.01), (2e-6, 0)])
     write(tmp_path / "scheme.dat", time, {
         "v(s_vdda)": shape(time, [(0, 0), (10e-9, 3.0), (2e-6, 0.5)]),
         "i(vhbm)": -stress,
-        "i(v.xs.vclamp)": share * stress,
+        "i(v.xs.vclamp)": shares[0] * stress,
+        "v(d_vddd)": shape(time, [(0, 0), (10e-9, 2.4), (2e-6, 0.3)]),
+        "i(vhbmd)": -stress,
+        "i(v.xd.vclamp12)": shares[1] * stress,
         "v(r_vdda)": shape(time, [(0, 0), (100e-6, 3.3), (120e-6, 3.3)]),
-        "i(v.xr.vclamp)": shape(time, [(0, 0), (50e-6, ramp_peak), (120e-6, 1e-9)]),
+        "i(v.xr.vclamp)": shape(time, [(0, 0), (50e-6, ramp_peaks[0]), (120e-6, 1e-9)]),
+        "v(r_vddd)": shape(time, [(0, 0), (100e-6, 1.2), (120e-6, 1.2)]),
+        "i(v.xr.vclamp12)": shape(time, [(0, 0), (60e-6, ramp_peaks[1]), (120e-6, 1e-9)]),
     })
 
 
@@ -203,11 +190,24 @@ def test_scheme_works(tmp_path):
     scheme_wave(tmp_path)
     figures = scheme.measure(tmp_path)
     assert figures["works"] == 1.0
-    assert figures["iclamp_at_stress_peak_a"] == pytest.approx(0.98 * 1.3)
-    assert figures["ramp_iclamp_max_ua"] == pytest.approx(2.0)
+    assert figures["vdda_iclamp_at_stress_peak_a"] == pytest.approx(0.98 * 1.3)
+    assert figures["vddd_iclamp_at_stress_peak_a"] == pytest.approx(0.97 * 1.3)
+    assert figures["vdda_ramp_iclamp_max_ua"] == pytest.approx(2.0)
+    assert figures["vddd_ramp_iclamp_max_ua"] == pytest.approx(0.3)
+    assert figures["vddd_stress_peak_v"] == pytest.approx(2.4)
+    assert figures["vddd_ramp_end_v"] == pytest.approx(1.2)
 
 
-@pytest.mark.parametrize("share, ramp_peak", [(0.5, 2e-6), (0.98, 30e-6)])
-def test_scheme_fails_when_the_clamp_misses_either_half(tmp_path, share, ramp_peak):
-    scheme_wave(tmp_path, share, ramp_peak)
-    assert scheme.measure(tmp_path)["works"] == 0.0
+@pytest.mark.parametrize("shares, ramp_peaks, failed", [
+    ((0.5, 0.97), (2e-6, 0.3e-6), "vdda"),
+    ((0.98, 0.5), (2e-6, 0.3e-6), "vddd"),
+    ((0.98, 0.97), (30e-6, 0.3e-6), "vdda"),
+    ((0.98, 0.97), (2e-6, 30e-6), "vddd"),
+])
+def test_scheme_fails_when_either_clamp_misses_either_half(tmp_path, shares, ramp_peaks, failed):
+    scheme_wave(tmp_path, shares, ramp_peaks)
+    figures = scheme.measure(tmp_path)
+    assert figures["works"] == 0.0
+    assert figures[f"{failed}_works"] == 0.0
+    other = {"vdda": "vddd", "vddd": "vdda"}[failed]
+    assert figures[f"{other}_works"] == 1.0

@@ -3,9 +3,9 @@ import shutil
 import numpy as np
 import pytest
 
-from mirail import post
+from mirail import oxide, post
 from mirail.figures import hbm_vdda_gndd
-from mirail.figures.hbm_vdda_gndd import measure, oxide_voltage
+from mirail.figures.hbm_vdda_gndd import measure
 from mirail.measure import WaveformError
 
 # In tests/cases/hbm_vdda_gndd the worst sample is at 0.5 us in both runs. With the extra
@@ -29,11 +29,12 @@ def swap_runs(folder):
     (folder / "hbm_vdda_gndd_outb.dat").write_text(out.replace("xout.", "xoutb."))
 
 
-def nodes_at(**levels):
+def thick_oxide(**levels):
+    """Worst thick oxide of the level shifter with each named node at its level for one sample."""
     nodes = {name: np.zeros(3) for name in hbm_vdda_gndd.NODES}
     for name, level in levels.items():
         nodes[name.replace("inb", "xls.inb")] = np.array([0.0, level, 0.0])
-    return nodes
+    return oxide.worst(np.array([0.0, 1e-9, 2e-9]), nodes, hbm_vdda_gndd.SHIFTER, "thick").volts
 
 
 # figures of the known case
@@ -64,17 +65,20 @@ def test_bound_latch_and_clamp_figures(run_folder):
 # terminals of each device
 
 def test_gate_to_drain_counts_either_sign():
-    time = np.array([0.0, 1e-9, 2e-9])
-    assert oxide_voltage(time, nodes_at(outb=5.0)) == pytest.approx(5.0)
-    assert oxide_voltage(time, nodes_at(inb=-4.0)) == pytest.approx(4.0)
+    assert thick_oxide(outb=5.0) == pytest.approx(5.0)
+    assert thick_oxide(inb=-4.0) == pytest.approx(4.0)
 
 
 def test_gate_to_source_and_bulk_count():
-    time = np.array([0.0, 1e-9, 2e-9])
     # NMOS source and bulk on gnda, gates on in and inb
-    assert oxide_voltage(time, nodes_at(gnda=3.0)) == pytest.approx(3.0)
+    assert thick_oxide(gnda=3.0) == pytest.approx(3.0)
     # PMOS source and bulk on vdda, gates on out and outb
-    assert oxide_voltage(time, nodes_at(vdda=6.0)) == pytest.approx(6.0)
+    assert thick_oxide(vdda=6.0) == pytest.approx(6.0)
+
+
+def test_thin_oxide_devices_are_left_out():
+    # vddd sits only on the input inverter, whose oxide is thin
+    assert thick_oxide(vddd=3.0) == pytest.approx(0.0)
 
 
 # inputs that must fail

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from mirail import oxide
 from mirail.figures import hbm_vdda_gndd
 from mirail.model import link, spice
 from mirail.model.fit import FitError
@@ -261,4 +262,5 @@ def test_compiled_shifter_matches_twin(tmp_path):
 
     nodes = {"vdda": table["v(vdda)"], "gnda": table["v(gnda)"], "in": np.zeros_like(time),
              "xls.inb": table["v(xls.inb)"], "out": table["v(out)"], "outb": table["v(outb)"]}
-    assert hbm_vdda_gndd.oxide_voltage(time, nodes) == pytest.approx(np.max(high), abs=0.01)
+    thick = oxide.worst(time, nodes, hbm_vdda_gndd.SHIFTER, "thick").volts
+    assert thick == pytest.approx(np.max(high), abs=0.01)

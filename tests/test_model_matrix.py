@@ -12,10 +12,11 @@ PEAK_S = 10e-9
 # A VDDA-to-GNDD stress as the transistors see it. With the extra load on out, outb sits
 # at 5.5 V against the gate of XMND at GNDD. With it on outb, out reaches 5.9 V against the
 # gate of XMNU.
-LATCH_OUTB_HIGH = {"vdda_pad": 7.0, "vdda": 6.0, "gnda": 4.0, "gndd": 0.0, "in": 0.0, "xls.inb": 0.0,
-                   "out": 4.5, "outb": 5.5, "iclamp": 1.29, "ilink": 1.25}
+LATCH_OUTB_HIGH = {"vdda_pad": 7.0, "vdda": 6.0, "gnda": 4.0, "gndd": 0.0, "vddd_pad": 0.1, "vddd": 0.1,
+                   "in": 0.0, "xls.inb": 0.0, "out": 4.5, "outb": 5.5,
+                   "iclamp": 1.29, "idiode": -0.002, "ilink": 1.25}
 LATCH_OUT_HIGH = LATCH_OUTB_HIGH | {"vdda_pad": 7.2, "vdda": 6.2, "out": 5.9, "outb": 4.5,
-                                    "iclamp": 1.27, "ilink": 1.28}
+                                    "iclamp": 1.27, "idiode": -0.003, "ilink": 1.28}
 
 
 def shape():
@@ -26,10 +27,10 @@ def shape():
 def write_copy(folder, case, copy, levels, sign=1):
     time, pulse = shape()
     columns = [time]
-    for key in matrix.NODES + list(matrix.CURRENTS):
+    for key in matrix.CHIP.nodes + list(matrix.CHIP.currents):
         level = levels[key]
         columns.append(sign * level * pulse if np.isscalar(level) else np.asarray(level))
-    header = " ".join(["time"] + matrix.vectors(copy))
+    header = " ".join(["time"] + matrix.CHIP.vectors(copy))
     rows = "\n".join(" ".join(f"{value:.7e}" for value in row) for row in np.column_stack(columns))
     (folder / f"{case}_{copy}.dat").write_text(f"{header}\n{rows}\n")
 
@@ -58,8 +59,10 @@ def test_positive_stress_takes_the_worse_copy(tmp_path):
     assert figures["vdda_gnda_peak_v"] == pytest.approx(2.2)
     assert figures["gnda_gndd_peak_v"] == pytest.approx(4.0)
     assert figures["iclamp_peak_a"] == pytest.approx(1.29)
+    assert figures["idiode_peak_a"] == pytest.approx(-0.003)
     assert figures["ilink_peak_a"] == pytest.approx(1.28)
     assert figures["ls_vox_max_v"] == pytest.approx(5.9)
+    assert "thin_oxide_v" not in figures
 
 
 def test_worse_copy_is_taken_in_either_order(tmp_path):
@@ -196,8 +199,8 @@ def test_no_supply_source(case):
 
     # every other V source is a 0 V ammeter, and only the stress touches the tester
     sources = {name: nodes for name, nodes in elements.items() if name[0] == "v"}
-    assert set(sources) == {"vhbm", "vreturn", "vclamp", "vlink"}
-    for name in ("vreturn", "vclamp", "vlink"):
+    assert set(sources) == {"vhbm", "vreturn", "vclamp", "vdiode", "vlink"}
+    for name in ("vreturn", "vclamp", "vdiode", "vlink"):
         assert sources[name][2:] == ["0"]
     touching = [name for name, nodes in elements.items() if "tester" in nodes[:2]]
     assert sorted(touching) == ["vhbm", "vreturn"]
@@ -215,3 +218,10 @@ def test_deck_records_and_writes_both_copies():
 def test_deck_rejects_an_unknown_case():
     with pytest.raises(ValueError):
         matrix.deck("vdda_vddd_pos", "* cells")
+
+
+def test_chip_has_the_vdda_reverse_diode_and_no_vddd_clamp():
+    text = matrix.deck("vdda_gndd_pos", "* cells").lower()
+    assert "xdiode vdda_diode_port gnda_diode reverse_diode" in text
+    assert "esd12_clamp" not in text
+    assert "xdiode12" not in text

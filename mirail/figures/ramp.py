@@ -5,12 +5,18 @@ from mirail.measure import peak, read_waveform, value_at
 STOP = 120e-6
 
 
-def measure(folder):
-    wave = read_waveform(folder / "ramp.dat", ["v(vdda_pad)", "i(vclamp)"], stop=STOP)
+def ramp_figures(path, rail):
+    """Highest clamp current over the ramp record, with the rail's pad voltage then and at the end."""
+    pad = f"v({rail}_pad)"
+    wave = read_waveform(path, [pad, "i(vclamp)"], stop=STOP)
     time, clamp = wave["time"], wave["i(vclamp)"]
     at, highest = peak(time, clamp)
     return {
         "iclamp_max_ua": highest * 1e6,
-        "vdda_at_max_v": value_at(time, wave["v(vdda_pad)"], at),
-        "vdda_end_v": value_at(time, wave["v(vdda_pad)"], STOP),
+        f"{rail}_at_max_v": value_at(time, wave[pad], at),
+        f"{rail}_end_v": value_at(time, wave[pad], STOP),
     }
+
+
+def measure(folder):
+    return ramp_figures(folder / "ramp.dat", "vdda")

@@ -32,9 +32,10 @@ def turn_on_time(time, clamp, stress):
     return crossing_time(time, share, 0.0, "rise", start=start, stop=STRESS + WINDOW) - STRESS
 
 
-def measure(folder):
+def recovery_figures(path):
+    """Release, stress and switch-on figures of the two copies in one recovery record."""
     names = [name for signals in COPIES.values() for name in signals]
-    wave = read_waveform(folder / "recovery.dat", names, stop=STOP)
+    wave = read_waveform(path, names, stop=STOP)
     time = wave["time"]
     copies = {copy: (wave[pad], wave[clamp], -wave[source]) for copy, (pad, clamp, source) in COPIES.items()}
 
@@ -72,3 +73,7 @@ def measure(folder):
     else:
         figures["switch_on_release_us"] = worst(release)[1] * 1e6
     return figures
+
+
+def measure(folder):
+    return recovery_figures(folder / "recovery.dat")

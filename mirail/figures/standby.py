@@ -6,10 +6,16 @@ SETTLED = 20e-6
 STOP = 40e-6
 
 
-def measure(folder):
-    wave = read_waveform(folder / "standby.dat", ["v(vdda_pad)", "i(vclamp)"], stop=STOP)
+def standby_figures(path, rail):
+    """Idle clamp current and the rail's pad voltage, averaged once the supply has settled."""
+    pad = f"v({rail}_pad)"
+    wave = read_waveform(path, [pad, "i(vclamp)"], stop=STOP)
     time = wave["time"]
     return {
         "idd_ua": average(time, wave["i(vclamp)"], SETTLED, STOP) * 1e6,
-        "vdda_v": average(time, wave["v(vdda_pad)"], SETTLED, STOP),
+        f"{rail}_v": average(time, wave[pad], SETTLED, STOP),
     }
+
+
+def measure(folder):
+    return standby_figures(folder / "standby.dat", "vdda")

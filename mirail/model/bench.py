@@ -18,6 +18,7 @@ from pathlib import Path  # noqa: E402
 from mirail.measure import MeasurementError, WaveformError  # noqa: E402
 from mirail.model import chain, core, link, matrix, mn, spice, stress
 from mirail.model.fit import FitError  # noqa: E402
+from mirail.oxide import NetlistError  # noqa: E402
 from mirail.post import report  # noqa: E402
 
 MODEL_NETLIST = spice.MODEL_DIR / "mirail.spice"
@@ -204,7 +205,7 @@ def main(argv=None):
         return 2
     try:
         figures = run(folder)
-    except (spice.SimulationError, FitError, WaveformError, MeasurementError) as error:
+    except (spice.SimulationError, NetlistError, FitError, WaveformError, MeasurementError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return report(figures, "model")

@@ -31,6 +31,16 @@ TURN_ON_NS = 1.1
 GATE_SWING_V = 1.5
 DRIVE_MARGIN = 1.4
 
+# VDDD clamp
+VDDD_MIN_V = 1.08
+VDDD_MAX_V = 1.32
+VDDD_OXIDE_V = 2.9
+VDDD_MN_V = 2.15
+VDDD_FINGER_UM = 10.0
+VDDD_TRIGGER_V = 1.5
+VDDD_GATE_SWING_V = 1.2
+VDDD_TURN_ON_NS = 0.75
+
 # detector
 RC_US = 1.5
 DETECTOR_PF = 10.0
@@ -165,6 +175,51 @@ def first_stage(table):
     print("  detector lag of the ramp still reads as high there.")
 
 
+def device_class(iv, off):
+    print("VDDD clamp: device class of the chain against the 1.08 to 1.32 V supply")
+    for device, length in (("sg13_hv_nmos", 0.45), ("sg13_hv_pmos", 0.4), ("sg13_lv_nmos", 0.13), ("sg13_lv_pmos", 0.13)):
+        curve = diode_curve(iv, device, "mos_ss", -40, length)
+        leak = off_current(off, device, "mos_ff", 125, length, VDDD_MAX_V)
+        print(f"  {device} L = {length} um: {amps_at(curve, VDDD_MIN_V) * 1e6:7.2f} uA/um at Vgs = Vds = {VDDD_MIN_V} V "
+              f"(ss, -40 C), {amps_at(curve, VDDD_TRIGGER_V) * 1e6:6.1f} uA/um at {VDDD_TRIGGER_V} V, "
+              f"{leak * 1e9:6.3f} nA/um off at {VDDD_MAX_V} V (ff, 125 C)")
+    print("  The thick-oxide pair has Vtn + |Vtp| above the whole VDDD range, so a powered trigger in hv")
+    print("  starts in weak inversion. The chain is thin oxide; Mn stays thick oxide for its leakage.")
+
+
+def vddd_clamp_transistor(iv, off):
+    print("VDDD Mn: width against the ss_hot rail and the ff_hot standby")
+    step = VDDD_FINGER_UM * GROUP_FINGERS
+    curve = diode_curve(iv, "sg13_hv_nmos", "mos_ss", 125, 0.45)
+    leak = off_current(off, "sg13_hv_nmos", "mos_ff", 125, 0.45, VDDD_MAX_V)
+    print(f"  Mn may drop {VDDD_MN_V:.2f} V at {STRESS_A} A, ss, 125 C, gate at drain, which keeps the rail "
+          f"{VDDD_OXIDE_V - VDDD_MN_V - WIRING_V:.2f} V below the {VDDD_OXIDE_V} V thin-oxide limit")
+    chosen = None
+    for groups in (32, 40, 48, 56):
+        width = groups * step
+        drop = volts_at(curve, STRESS_A / width)
+        print(f"  W = {width:5.0f} um: {drop:4.2f} V at {STRESS_A} A, {leak * width * 1e6:5.3f} uA off at "
+              f"{VDDD_MAX_V} V, ff, 125 C")
+        if chosen is None and drop <= VDDD_MN_V:
+            chosen = (width, groups)
+    width, groups = chosen
+    print(f"  chosen: W = {width:.0f} um at L = 0.45 um as {groups} groups of {GROUP_FINGERS} fingers of {VDDD_FINGER_UM:g} um")
+    return width
+
+
+def vddd_driver(iv, off, width):
+    print("VDDD driver")
+    gate_pf = width * (0.45 * COX_FF_UM2 + OVERLAP_FF_UM) / 1000
+    charge_pc = gate_pf * VDDD_GATE_SWING_V
+    pmos = diode_curve(iv, "sg13_lv_pmos", "mos_ss", 125, 0.13)
+    per_um = amps_at(pmos, VDDD_TRIGGER_V)
+    mp = math.ceil(DRIVE_MARGIN * charge_pc * 1e-12 / (VDDD_TURN_ON_NS * 1e-9) / per_um / 10) * 10
+    leak = off_current(off, "sg13_lv_pmos", "mos_ff", 125, 0.13, VDDD_MAX_V)
+    print(f"  Mn gate {gate_pf:.1f} pF, {charge_pc:.0f} pC to {VDDD_GATE_SWING_V} V")
+    print(f"  Mp: {per_um * 1e6:.0f} uA/um at {VDDD_TRIGGER_V} V, ss, 125 C, so W = {mp} um charges it in "
+          f"{VDDD_TURN_ON_NS} ns with margin {DRIVE_MARGIN}, and leaks {leak * mp * 1e6:.2f} uA at {VDDD_MAX_V} V, ff, 125 C")
+
+
 def link(path):
     print("ground link: channel W/L against leakage at 0.3 V and voltage at 1.29 A")
     rows = ground_link.read_table(path)
@@ -182,6 +237,8 @@ def main(argv=None):
     driver(iv, length, width)
     detector()
     first_stage(read(tables / "first_stage.csv"))
+    device_class(iv, off)
+    vddd_driver(iv, off, vddd_clamp_transistor(iv, off))
     link(tables / "ground_link.csv")
     return 0
 

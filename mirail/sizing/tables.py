@@ -20,13 +20,14 @@ CORNERS = [("tt", 27), ("ss", 125), ("ss", -40), ("ff", 125)]
 OFF_CORNERS = [("tt", 27), ("ff", 125), ("ss", 125)]
 DEVICES = [("sg13_hv_nmos", length) for length in (0.45, 0.5, 0.6, 0.8)] + [
     ("sg13_hv_pmos", length) for length in (0.4, 0.5, 0.6)
-]
+] + [("sg13_lv_nmos", 0.13)] + [("sg13_lv_pmos", length) for length in (0.13, 0.18, 0.5)]
 WIDTH = 10.0
 VGS_STEP = 0.05
 VGS_STOP = 3.6
 DELTA = 0.01
 VDS_ON = 3.3
-VDS_OFF = (3.0, 3.3, 3.6)
+# both supply ranges, VDDD's 1.08 to 1.32 V and VDDA's 3.0 to 3.6 V, on one sweep
+VDS_OFF = tuple(round(1.08 + 0.06 * step, 2) for step in range(43))
 
 SUPPLIES = (3.0, 3.3, 3.6)
 WIDTH_RATIOS = (0.5, 1, 2, 4, 8, 12, 16, 20, 25, 30, 40, 60)
@@ -151,7 +152,7 @@ def device_line(tag, drain, gate, source, device, width, length):
 
 
 def device_tag(device, length):
-    return f"{device[-4]}{round(length * 1000)}"
+    return f"{device[5]}{device[-4]}{round(length * 1000)}"
 
 
 # tables

@@ -1,0 +1,86 @@
+"""Figures of the +2 kV and -2 kV VDDD-to-GNDD stresses on the unpowered chip."""
+
+from pathlib import Path
+
+from mirail import oxide
+from mirail.measure import crossing_time, peak, read_waveform, value_at, value_at_peak, worst
+
+STOP_S = 2e-6
+
+# the copies of the chip: the +2 kV stress with its extra load on out and on outb, and -2 kV
+POSITIVE = ("xout", "xoutb")
+NEGATIVE = "xneg"
+
+# devices whose oxide is measured, with the nets their ports sit on in the chip
+PROBED = {
+    ("level_shifter", "xls"): {"vddd": "vddd", "gndd": "gndd", "vdda": "vdda", "gnda": "gnda",
+                               "in": "in", "out": "out", "outb": "outb"},
+    ("esd12_clamp", "xclamp"): {"vddd": "vddd_port", "gndd": "gndd_clamp"},
+}
+SIGNALS = {"vddd_pad": "v({copy}.vddd_pad)", "vddd": "v({copy}.vddd)", "gndd": "v({copy}.gndd)",
+           "stress": "i(v.{copy}.vhbm)", "iclamp": "i(v.{copy}.vclamp)", "idiode": "i(v.{copy}.vdiode)"}
+
+
+def probed_devices():
+    return [device for (cell, instance), nets in PROBED.items() for device in oxide.devices(cell, instance, nets)]
+
+
+def read_copy(folder, copy, devices):
+    nodes = oxide.nodes(devices)
+    columns = {name: column.format(copy=copy) for name, column in SIGNALS.items()}
+    columns |= {node: f"v({copy}.{node})" for node in nodes if node not in columns}
+    wave = read_waveform(Path(folder) / f"hbm_vddd_gndd_{copy}.dat", list(columns.values()), stop=STOP_S)
+    signals = {name: wave[column] for name, column in columns.items()}
+    signals["stress"] = -signals["stress"]
+    return wave["time"], signals
+
+
+def turn_on(time, signals):
+    """Time at which the clamp first carries half of the stress current, and the rail then."""
+    at = crossing_time(time, signals["iclamp"] - signals["stress"] / 2, 0.0, "rise", start=0.1e-9)
+    return at, value_at(time, signals["vddd"] - signals["gndd"], at)
+
+
+def measure(folder, out=print):
+    devices = probed_devices()
+    copies = {copy: read_copy(folder, copy, devices) for copy in POSITIVE + (NEGATIVE,)}
+    figures = {}
+
+    # +2 kV: oxide, clamp current and turn-on, the worse copy
+    thin, thick = {}, {}
+    for copy in POSITIVE:
+        time, signals = copies[copy]
+        thin[copy] = oxide.worst(time, signals, devices, "thin")
+        thick[copy] = oxide.worst(time, signals, devices, "thick")
+    worse = worst({copy: found.volts for copy, found in thin.items()})[0]
+    figures["thin_oxide_max_v"] = thin[worse].volts
+    out(f"worst thin oxide: {thin[worse].device}, {thin[worse].gate} to {thin[worse].other} (copy {worse})")
+    worse_thick = worst({copy: found.volts for copy, found in thick.items()})[0]
+    figures["thick_oxide_max_v"] = thick[worse_thick].volts
+    out(f"worst thick oxide: {thick[worse_thick].device}, {thick[worse_thick].gate} to "
+        f"{thick[worse_thick].other} (copy {worse_thick})")
+
+    at_peak = {copy: value_at_peak(time, signals["stress"], signals["iclamp"])
+               for copy, (time, signals) in copies.items() if copy in POSITIVE}
+    figures["iclamp_at_peak_a"] = worst(at_peak, largest=False)[1]
+    pads = {copy: peak(time, signals["vddd_pad"] - signals["gndd"])[1]
+            for copy, (time, signals) in copies.items() if copy in POSITIVE}
+    figures["peak_v"] = worst(pads)[1]
+    rails = {copy: peak(time, signals["vddd"] - signals["gndd"])[1]
+             for copy, (time, signals) in copies.items() if copy in POSITIVE}
+    figures["rail_peak_v"] = worst(rails)[1]
+    turns = {copy: turn_on(*copies[copy]) for copy in POSITIVE}
+    later = worst({copy: at for copy, (at, _) in turns.items()})[0]
+    figures["turn_on_ns"] = turns[later][0] * 1e9
+    figures["rail_at_turn_on_v"] = turns[later][1]
+
+    # -2 kV: the pads go negative, so the peak is the lowest pad voltage
+    time, signals = copies[NEGATIVE]
+    figures["negative_peak_v"] = -peak(time, signals["gndd"] - signals["vddd_pad"])[1]
+    figures["negative_idiode_a"] = -peak(time, -signals["idiode"])[1]
+    figures["negative_iclamp_a"] = value_at_peak(time, -signals["stress"], signals["iclamp"])
+    for kind in ("thin", "thick"):
+        found = oxide.worst(time, signals, devices, kind)
+        figures[f"negative_{kind}_oxide_max_v"] = found.volts
+        out(f"worst {kind} oxide at -2 kV: {found.device}, {found.gate} to {found.other}")
+    return figures
