@@ -11,6 +11,7 @@ from mirail.sizing.ground_link import (
     Size,
     SweepError,
     area_um2,
+    budget_v,
     cell_size,
     cell_text,
     choose,
@@ -18,6 +19,8 @@ from mirail.sizing.ground_link import (
     mesh,
     mesh_um,
     read_table,
+    refusal,
+    report,
     report_multiplier,
     size_for,
     stress_curves,
@@ -27,13 +30,13 @@ from mirail.sizing.ground_link import (
 )
 
 
-def row(width, leakage, voltage, length=2.0, fingers=1, finger=10.0):
+def row(width, leakage, cold, hot=None, length=2.0, fingers=1, finger=10.0, area=2e5):
     instances = round(width / (fingers * finger))
     return {
         "width_um": width, "length_um": length, "fingers": fingers, "instances": instances,
-        "finger_um": width / (fingers * instances), "tap_ohm": 0.02, "area_um2": 2e5,
+        "finger_um": width / (fingers * instances), "tap_ohm": 0.02, "area_um2": area,
         "ileak_pos_ua": leakage, "ileak_neg_ua": leakage * 0.9,
-        "vlink_pos_v": voltage, "vlink_neg_v": voltage - 0.1, "vlink_corner": "ss_cold",
+        "vlink_ss_cold_v": cold, "vlink_ss_hot_v": cold - 0.3 if hot is None else hot,
     }
 
 
@@ -95,41 +98,115 @@ def test_mesh_is_near_square_and_holds_every_instance():
     assert 0.8 < width / height < 1.25
 
 
+# area
+
+def test_area_of_a_mesh_of_single_fingers():
+    # 909 cells of 5.43 by 13 um laid out 47 by 20, a 1 um stripe closing each side
+    size = Size(9090, 1.75, 1, 909)
+    assert mesh(size) == (47, 20)
+    assert mesh_um(size) == pytest.approx((256.21, 261.0))
+    assert area_um2(size) == pytest.approx(4 * 256.21 * 261.0)
+
+
+def test_area_of_a_mesh_of_two_fingers():
+    # an instance of two fingers at L = 2 um spans 2 x 2 + 0.38 + 2 x 0.34 = 5.06 um
+    size = Size(200, 2.0, 2, 10)
+    assert mesh(size) == (4, 3)
+    assert mesh_um(size) == pytest.approx((4 * 8.06 + 1, 3 * 13 + 1))
+    assert area_um2(size) == pytest.approx(4 * 33.24 * 40.0)
+
+
+# oxide budget
+
+def test_budget_is_the_oxide_limit_less_the_rest_of_the_path():
+    assert budget_v("ss_cold") == pytest.approx(7.0 - 2.17 - 0.22 - 0.1)
+    assert budget_v("ss_hot") == pytest.approx(7.0 - 2.45 - 0.32 - 0.1)
+    with pytest.raises(KeyError):
+        budget_v("tt")
+
+
+def test_refusal_names_the_corner_over_its_budget():
+    assert refusal(row(9000, 1.7, 4.40, 4.10)) is None
+    assert "ss_hot" in refusal(row(9000, 1.7, 4.40, 4.20))
+    assert "ss_cold" in refusal(row(9000, 1.7, 4.60, 4.10))
+    # both over: the larger excess is named
+    assert "ss_cold" in refusal(row(9000, 1.7, 4.80, 4.20))
+    assert "ss_hot" in refusal(row(9000, 1.7, 4.55, 4.40))
+
+
+def test_refusal_names_the_leakage_of_the_worse_polarity():
+    leaky = row(9000, 1.7, 4.40, 4.10)
+    leaky["ileak_neg_ua"] = 1.85
+    assert "leaks 1.8500 uA" in refusal(leaky)
+
+
 # choice
 
-def test_choose_takes_the_lowest_voltage_inside_the_leakage_margin():
-    rows = [row(5000, 1.0, 6.0), row(9000, 1.75, 4.8), row(11000, 1.9, 4.4)]
-    assert choose(rows)["width_um"] == 9000
+def test_choose_takes_the_smallest_area():
+    small, large = row(9000, 1.75, 4.45, 4.12, area=2.6e5), row(10500, 1.78, 4.35, 4.05, area=3.2e5)
+    assert choose([small, large])["width_um"] == 9000
+    assert choose([large, small])["width_um"] == 9000
 
 
-def test_choose_takes_the_smallest_link_near_the_lowest_voltage():
-    rows = [row(22000, 1.8, 4.13, length=4.0), row(16500, 1.79, 4.16, length=3.0), row(10500, 1.78, 4.35)]
-    rows[0]["area_um2"], rows[1]["area_um2"], rows[2]["area_um2"] = 9.1e5, 5.8e5, 3.2e5
-    assert choose(rows)["width_um"] == 16500
+def test_choose_passes_over_a_smaller_row_that_leaks_too_much():
+    leaky, good = row(9200, 1.82, 4.38, 4.09, area=2.6e5), row(10500, 1.78, 4.35, 4.05, area=3.2e5)
+    assert choose([leaky, good])["width_um"] == 10500
+    assert choose([good, leaky])["width_um"] == 10500
 
 
-def test_choose_judges_the_worse_polarity():
-    rows = [row(5000, 1.0, 6.0), row(9000, 1.75, 4.8)]
-    rows[1]["ileak_neg_ua"] = 1.85
-    assert choose(rows)["width_um"] == 5000
+def test_choose_passes_over_a_smaller_row_above_the_budget():
+    cold, good = row(9000, 1.70, 4.60, 4.05, area=2.6e5), row(10500, 1.78, 4.35, 4.05, area=3.2e5)
+    hot = row(9100, 1.70, 4.40, 4.20, area=2.5e5)
+    assert choose([cold, hot, good])["width_um"] == 10500
+    assert choose([good, hot, cold])["width_um"] == 10500
+
+
+def test_choose_takes_the_lower_voltage_between_equal_areas():
+    higher, lower = row(9090, 1.78, 4.45, 4.12, area=2.6e5), row(9190, 1.79, 4.40, 4.09, area=2.6e5)
+    assert choose([higher, lower])["width_um"] == 9190
+    assert choose([lower, higher])["width_um"] == 9190
 
 
 def test_choose_keeps_to_the_card_range():
-    rows = [row(9000, 1.7, 4.5, finger=131.0), row(9000, 1.7, 4.8), row(9000, 1.7, 4.4, finger=0.2)]
+    rows = [row(9000, 1.7, 4.3, finger=131.0, area=1e5), row(9000, 1.7, 4.4), row(9000, 1.7, 4.3, finger=0.2)]
     assert choose(rows)["finger_um"] == 10.0
     with pytest.raises(ValueError):
         choose(rows[:1])
 
 
-def test_choose_refuses_when_every_row_leaks_too_much():
-    with pytest.raises(ValueError):
-        choose([row(11000, 1.9, 4.4)])
+def test_choose_refuses_when_no_row_is_inside_both_limits():
+    with pytest.raises(ValueError, match="oxide budget"):
+        choose([row(11000, 1.9, 4.4), row(8000, 1.6, 4.8)])
+
+
+def test_choice_from_sweep_rows(cases):
+    # rows of the sweep around its choice: narrower rows miss the ss_hot budget, a wider one leaks
+    rows = read_table(cases / "ground_link" / "sweep_rows.csv")
+    expected = (9090.0, 1.75, 1, 909)
+    for order in (rows, rows[::-1]):
+        chosen = choose(order)
+        assert (chosen["width_um"], chosen["length_um"], chosen["fingers"], chosen["instances"]) == expected
+    verdicts = {(row["width_um"], row["length_um"], row["fingers"]): refusal(row) for row in rows}
+    assert "ss_hot" in verdicts[(8790, 1.7, 1)] and "ss_hot" in verdicts[(8990, 1.75, 1)]
+    assert "ss_hot" in verdicts[(9090, 1.75, 3)]
+    assert "leaks" in verdicts[(9190, 1.75, 1)]
+    assert verdicts[(9290, 1.8, 1)] is None and verdicts[(10300, 2.0, 1)] is None
+
+
+def test_report_brackets_the_choice(cases, capsys):
+    rows = read_table(cases / "ground_link" / "sweep_rows.csv")
+    report(rows, choose(rows))
+    out = capsys.readouterr().out
+    assert "oxide budget of the link at 1.29 A: 4.51 V at ss_cold, 4.13 V at ss_hot" in out
+    assert "chosen: W = 9090 um, L = 1.75 um, 909 single-finger instances of 10 um, 0.267 mm2" in out
+    assert "nothing at L = 1.7 um is accepted" in out
+    assert "refused: 899 single-finger instances, W = 8990 um, 0.262 mm2, 4.146 V at ss_hot" in out
 
 
 # table
 
 def test_table_round_trip(tmp_path):
-    rows = [row(5000, 1.0, 6.0), row(9000, 1.55, 4.8, fingers=2)]
+    rows = [row(5000, 1.0, 6.0), row(9000, 1.55, 4.8, 4.6, fingers=2)]
     path = tmp_path / "ground_link.csv"
     write_table(rows, path)
     assert read_table(path) == rows
@@ -138,16 +215,28 @@ def test_table_round_trip(tmp_path):
 def test_table_with_an_empty_figure_is_refused(tmp_path):
     path = tmp_path / "ground_link.csv"
     write_table([row(5000, 1.0, 6.0)], path)
-    path.write_text(path.read_text().replace("ss_cold", ""))
+    lines = path.read_text().splitlines()
+    lines[1] = lines[1].rsplit(",", 1)[0] + ","
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="vlink_ss_hot_v"):
+        read_table(path)
+
+
+def test_table_with_a_text_figure_is_refused(tmp_path):
+    path = tmp_path / "ground_link.csv"
+    write_table([row(5000, 1.0, 6.0)], path)
+    lines = path.read_text().splitlines()
+    lines[1] = lines[1].rsplit(",", 1)[0] + ",ss_hot"
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         read_table(path)
 
 
 def test_table_without_the_instance_column_is_refused(tmp_path):
     path = tmp_path / "ground_link.csv"
-    path.write_text("width_um,length_um,fingers,finger_um,tap_ohm,ileak_pos_ua,ileak_neg_ua,"
-                    "vlink_pos_v,vlink_neg_v,vlink_corner\n"
-                    "9500,2,20,475,0.23,1.59,1.59,8.26,8.26,ss_hot\n")
+    path.write_text("width_um,length_um,fingers,finger_um,tap_ohm,area_um2,ileak_pos_ua,ileak_neg_ua,"
+                    "vlink_ss_cold_v,vlink_ss_hot_v\n"
+                    "9500,2,20,475,0.23,2e5,1.59,1.59,8.26,8.02\n")
     with pytest.raises(ValueError, match="instances"):
         read_table(path)
 
@@ -207,6 +296,12 @@ def test_cell_text_refuses_fingers_outside_the_card():
     with pytest.raises(ValueError, match="outside"):
         cell_text(row(9500, 1.6, 4.8, finger=131.0))
     assert "outside" not in cell_text(row(400, 0.1, 9.0))
+
+
+def test_cell_text_gives_both_corners_against_their_budgets():
+    text = cell_text(row(9090, 1.798, 4.41, 4.117, length=1.75, area=267483))
+    assert "give 4.41 V (ss_cold) and 4.12 V (ss_hot) at 1.29 A" in text
+    assert "oxide budgets of 4.51 V and 4.13 V" in text and "0.267 mm2" in text
 
 
 def test_cell_size_refuses_a_cell_without_multiplier():

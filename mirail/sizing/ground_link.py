@@ -1,4 +1,4 @@
-"""Sizing sweep of the ground link: leakage at ff_hot against link voltage at 1.29 A at the slow corners."""
+"""Sizing sweep of the ground link: area against leakage at ff_hot and link voltage at 1.29 A at the slow corners."""
 
 import argparse
 import csv
@@ -26,8 +26,18 @@ OFFSET_V = 0.3
 STRESS_A = 1.29
 VOLTAGE_TARGET_V = 3.5
 
-# Rows this close to the lowest link voltage count as equal, and the smallest of them is taken.
-VOLTAGE_SLACK_V = 0.05
+# oxide budget
+# In a stress that crosses the link the level shifter's worst thick oxide is the rest of the path
+# plus the link, so each stress corner allows the link what the rest leaves of 7.0 V. The rest was
+# measured with the 2200-instance link (glink: 4.13 V at ss_cold, 3.79 V at ss_hot at 1.29 A).
+OXIDE_LIMIT_V = 7.0
+# ls_vox_max_v of hbm_vdda_gndd (6.30 V and 6.23 V, whole chip, extracted core) less the link's voltage
+CLAMP_SHARE_V = {"ss_cold": 2.17, "ss_hot": 2.45}
+# +2 kV VDDA to VDDD reads this much above +2 kV VDDA to GNDD, because the floating input inverter's
+# output follows VDDD part of the way below GNDD (whole-chip deck, run by hand)
+SUPPLY_STEP_V = {"ss_cold": 0.22, "ss_hot": 0.32}
+# left for the twelve-case matrix, which judges the chosen link against this estimate
+MATRIX_MARGIN_V = 0.1
 
 # corners
 LEAK_CORNER = "ff_hot"
@@ -55,12 +65,26 @@ def size_for(width_um, length_um, fingers, finger=MODEL_FINGER_UM[1]):
     return Size(instances * fingers * finger, length_um, fingers, instances)
 
 
-# sweep grid: widths bracketing the leakage limit at each length, instances of one or two fingers
-WIDTHS_UM = {2.0: (10000, 10500, 11000), 3.0: (15500, 16000, 16500), 4.0: (21000, 22000, 23000),
-             5.0: (26000, 27500, 29000)}
+# Sweep grid. At each length the widths climb in 100 um steps to the last one inside the leakage
+# margin with single fingers, and one step beyond it; instances have one to three fingers.
+WIDTHS_UM = {
+    1.0: (4250, 4350, 4450, 4550, 4650),
+    1.25: (5760, 5860, 5960, 6060, 6160),
+    1.5: (7280, 7380, 7480, 7580, 7680),
+    1.6: (7890, 7990, 8090, 8190, 8290),
+    1.7: (8490, 8590, 8690, 8790, 8890),
+    1.75: (8790, 8890, 8990, 9090, 9190),
+    1.8: (9090, 9190, 9290, 9390, 9490),
+    1.9: (9690, 9790, 9890, 9990, 10090),
+    2.0: (10300, 10400, 10500, 10600, 10700),
+    2.5: (13230, 13330, 13430, 13530, 13630),
+    3.0: (16100, 16200, 16300, 16400, 16500),
+    4.0: (21700, 21800, 21900, 22000, 22100),
+}
+FINGERS = (1, 2, 3)
 GRID = [size_for(width, length, fingers)
-        for length, widths in WIDTHS_UM.items() for width in widths for fingers in (1, 2)]
-GRID += [size_for(10500, 2.0, 1, finger=5.0)]
+        for length, widths in WIDTHS_UM.items() for width in widths for fingers in FINGERS]
+GRID += [size_for(9090, 1.75, 1, finger=5.0)]
 
 # leakage record
 EDGE_S = 1e-6
@@ -86,8 +110,10 @@ TAP_GAP_UM = 1.0
 # the least width NBL.a allows for an ntap1
 TAP_WIDTH_UM = 1.0
 
+# each stress corner's link voltage is the worse of the two polarities
+VOLTAGE_COLUMNS = {corner: f"vlink_{corner}_v" for corner in STRESS_CORNERS}
 COLUMNS = ["width_um", "length_um", "fingers", "instances", "finger_um", "tap_ohm", "area_um2",
-           "ileak_pos_ua", "ileak_neg_ua", "vlink_pos_v", "vlink_neg_v", "vlink_corner"]
+           "ileak_pos_ua", "ileak_neg_ua", *VOLTAGE_COLUMNS.values()]
 INTEGER_COLUMNS = ("fingers", "instances")
 
 # the four devices: name, drain and gate, source, and the net its tap ties the well to
@@ -117,6 +143,11 @@ def tap_siemens(area_um2, perimeter_um):
 def tap_ohm(width_um, length_um):
     """The kit's ntap1 resistance of a tap of w by l."""
     return 1.0 / tap_siemens(width_um * length_um, 2 * (width_um + length_um))
+
+
+def budget_v(corner):
+    """Highest link voltage at STRESS_A that keeps the level shifter's oxide inside OXIDE_LIMIT_V."""
+    return OXIDE_LIMIT_V - CLAMP_SHARE_V[corner] - SUPPLY_STEP_V[corner] - MATRIX_MARGIN_V
 
 
 def finger_um(size):
@@ -214,11 +245,13 @@ def cell_text(row):
         raise ValueError(f"fingers of {finger_um(size):.4g} um lie outside the {low:g} to {high:g} um "
                          f"range of the model card")
     columns, rows = mesh(size)
+    voltages = " and ".join(f"{voltage_of(row, corner):.3g} V ({corner})" for corner in STRESS_CORNERS)
+    budgets = " and ".join(f"{budget_v(corner):.3g} V" for corner in STRESS_CORNERS)
     notes = {
         "A1": (f"{size.width_um:g} um at L = {size.length_um:g} um: {leakage_of(row):.4g} uA at "
-               f"{LEAK_CORNER}, inside {LEAK_LIMIT_UA * LEAK_MARGIN:g} uA, long L lowers the leakage a square"),
-        "B1": (f"{split_words(size)} of {finger_um(size):g} um give {voltage_of(row):.3g} V at "
-               f"{STRESS_A:g} A ({row['vlink_corner']}), the lowest inside the leakage margin"),
+               f"{LEAK_CORNER}, inside {LEAK_LIMIT_UA * LEAK_MARGIN:g} uA"),
+        "B1": (f"{split_words(size)} of {finger_um(size):g} um give {voltages} at {STRESS_A:g} A, inside "
+               f"the oxide budgets of {budgets}; the smallest such link, {row['area_um2'] / 1e6:.3g} mm2"),
         "tap": f"mesh of {columns} by {rows} cells, well to own source",
     }
     header = [
@@ -452,12 +485,6 @@ def sweep(grid=GRID, scratch=SCRATCH):
         run_ngspice(folder / LEAK_CORNER, "leakage", deck)
         leakage = measure_leakage(folder / LEAK_CORNER, stop)
 
-        stress = {}
-        for corner in STRESS_CORNERS:
-            run_ngspice(folder / corner, "stress", stress_deck(size, corner))
-            stress[corner] = measure_stress(folder / corner)
-        worst_corner = max(STRESS_CORNERS, key=lambda corner: max(stress[corner].values()))
-
         row = dict(size._asdict())
         row.update({
             "finger_um": finger_um(size),
@@ -465,10 +492,10 @@ def sweep(grid=GRID, scratch=SCRATCH):
             "area_um2": area_um2(size),
             "ileak_pos_ua": leakage["pos"],
             "ileak_neg_ua": leakage["neg"],
-            "vlink_pos_v": max(stress[corner]["pos"] for corner in STRESS_CORNERS),
-            "vlink_neg_v": max(stress[corner]["neg"] for corner in STRESS_CORNERS),
-            "vlink_corner": worst_corner,
         })
+        for corner in STRESS_CORNERS:
+            run_ngspice(folder / corner, "stress", stress_deck(size, corner))
+            row[VOLTAGE_COLUMNS[corner]] = max(measure_stress(folder / corner).values())
         rows.append(row)
         print(describe(row), flush=True)
     return rows
@@ -482,25 +509,43 @@ def leakage_of(row):
     return max(float(row["ileak_pos_ua"]), float(row["ileak_neg_ua"]))
 
 
-def voltage_of(row):
-    return max(float(row["vlink_pos_v"]), float(row["vlink_neg_v"]))
+def voltage_of(row, corner=None):
+    """Link voltage at STRESS_A at one stress corner, or the worst of them."""
+    if corner is not None:
+        return float(row[VOLTAGE_COLUMNS[corner]])
+    return max(voltage_of(row, corner) for corner in STRESS_CORNERS)
+
+
+def refusal(row):
+    """Why a row cannot be the link, or None if it can."""
+    size = size_of(row)
+    if not in_model_range(size):
+        low, high = MODEL_FINGER_UM
+        return f"fingers of {finger_um(size):.3g} um lie outside the card's {low:g} to {high:g} um"
+    limit = LEAK_LIMIT_UA * LEAK_MARGIN
+    if leakage_of(row) > limit:
+        return f"leaks {leakage_of(row):.4f} uA at {LEAK_CORNER}, above {limit:g} uA"
+    excess = {corner: voltage_of(row, corner) - budget_v(corner) for corner in STRESS_CORNERS}
+    corner = max(excess, key=excess.get)
+    if excess[corner] > 0:
+        return (f"{voltage_of(row, corner):.3f} V at {corner}, above the oxide budget of "
+                f"{budget_v(corner):.3f} V")
+    return None
 
 
 def allowed(row):
-    return leakage_of(row) <= LEAK_LIMIT_UA * LEAK_MARGIN and in_model_range(size_of(row))
+    return refusal(row) is None
 
 
 def choose(rows):
-    """The smallest row inside the leakage margin and the card's finger range whose link voltage
-    is within VOLTAGE_SLACK_V of the lowest."""
+    """The smallest row inside the card's range, the leakage margin and the oxide budget, the
+    lower link voltage between equal areas."""
     candidates = [row for row in rows if allowed(row)]
     if not candidates:
-        low, high = MODEL_FINGER_UM
-        raise ValueError(f"no row with fingers of {low:g} to {high:g} um leaks "
-                         f"{LEAK_LIMIT_UA * LEAK_MARGIN:g} uA or less")
-    lowest = min(map(voltage_of, candidates))
-    near = [row for row in candidates if voltage_of(row) <= lowest + VOLTAGE_SLACK_V]
-    return dict(min(near, key=lambda row: (row["area_um2"], voltage_of(row))))
+        budgets = ", ".join(f"{budget_v(corner):.3g} V at {corner}" for corner in STRESS_CORNERS)
+        raise ValueError(f"none of {len(rows)} rows keeps its fingers inside the card, leaks "
+                         f"{LEAK_LIMIT_UA * LEAK_MARGIN:g} uA or less and stays inside the oxide budget ({budgets})")
+    return dict(min(candidates, key=lambda row: (row["area_um2"], voltage_of(row))))
 
 
 def write_table(rows, path):
@@ -522,9 +567,7 @@ def read_table(path=TABLE):
             for key in COLUMNS:
                 if key not in row or row[key] in (None, ""):
                     raise ValueError(f"{path}: a row has no {key}")
-                if key == "vlink_corner":
-                    parsed[key] = row[key]
-                elif key in INTEGER_COLUMNS:
+                if key in INTEGER_COLUMNS:
                     parsed[key] = int(row[key])
                 else:
                     parsed[key] = float(row[key])
@@ -535,32 +578,39 @@ def read_table(path=TABLE):
 
 
 def describe(row):
+    voltages = ", ".join(f"{voltage_of(row, corner):.3f} V at {corner}" for corner in STRESS_CORNERS)
     return (f"W = {row['width_um']:g} um, L = {row['length_um']:g} um, {split_words(size_of(row))} "
-            f"with fingers of {row['finger_um']:.3g} um, {row['area_um2'] / 1e6:.3g} mm2: "
-            f"leakage {leakage_of(row):.3g} uA at {LEAK_CORNER}, "
-            f"{voltage_of(row):.3g} V at {STRESS_A:g} A ({row['vlink_corner']})")
+            f"of {row['finger_um']:.3g} um, {row['area_um2'] / 1e6:.3f} mm2: "
+            f"{leakage_of(row):.3f} uA at {LEAK_CORNER}, {voltages}")
 
 
 def report(rows, chosen):
     limit = LEAK_LIMIT_UA * LEAK_MARGIN
-    inside = [row for row in rows if allowed(row)]
+    budgets = ", ".join(f"{budget_v(corner):.2f} V at {corner}" for corner in STRESS_CORNERS)
+    print(f"oxide budget of the link at {STRESS_A:g} A: {budgets} ({OXIDE_LIMIT_V:g} V on the level shifter, "
+          f"{MATRIX_MARGIN_V:g} V kept for the stress matrix)")
     print(f"chosen: {describe(chosen)}")
-    print(f"  the smallest link inside {limit:g} uA within {VOLTAGE_SLACK_V:g} V of the lowest link voltage")
+    print(f"  the smallest link inside {limit:g} uA and the oxide budget, every finger inside the card")
 
-    # length and area
+    # Each length: its smallest accepted row, and the smaller row inside the leakage margin that
+    # comes closest to the oxide budget. Wider rows than the accepted ones leak too much.
     for length in sorted({row["length_um"] for row in rows}):
-        family = [row for row in inside if row["length_um"] == length]
-        if family:
-            print(f"  best at L = {length:g} um: {describe(min(family, key=voltage_of))}")
+        family = [row for row in rows if row["length_um"] == length and in_model_range(size_of(row))]
+        accepted = [row for row in family if allowed(row)]
+        bound = math.inf
+        if accepted:
+            best = min(accepted, key=lambda row: row["area_um2"])
+            bound = best["area_um2"]
+            print(f"  smallest at L = {length:g} um: {describe(best)}")
         else:
-            print(f"  no row at L = {length:g} um leaks {limit:g} uA or less")
-
-    # fingers an instance, at the chosen width and length
-    same = [row for row in rows
-            if row["width_um"] == chosen["width_um"] and row["length_um"] == chosen["length_um"]]
-    for row in sorted(same, key=lambda row: (row["fingers"], row["finger_um"])):
-        print(f"  {split_words(size_of(row))} of {row['finger_um']:.3g} um: {voltage_of(row):.3g} V, "
-              f"{leakage_of(row):.3g} uA, {row['area_um2'] / 1e6:.3g} mm2")
+            print(f"  nothing at L = {length:g} um is accepted")
+        over = [row for row in family if row["area_um2"] < bound and not allowed(row)
+                and leakage_of(row) <= limit]
+        if over:
+            near = min(over, key=lambda row: max(voltage_of(row, corner) - budget_v(corner)
+                                                 for corner in STRESS_CORNERS))
+            print(f"    refused: {split_words(size_of(near))}, W = {near['width_um']:g} um, "
+                  f"{near['area_um2'] / 1e6:.3f} mm2, {refusal(near)}")
 
     outside = [row for row in rows if not in_model_range(size_of(row))]
     if outside:
@@ -568,7 +618,7 @@ def report(rows, chosen):
         print(f"  {len(outside)} rows have fingers outside {low:g} to {high:g} um and were not considered")
 
     if voltage_of(chosen) > VOLTAGE_TARGET_V:
-        print(f"  no row inside {limit:g} uA reaches the {VOLTAGE_TARGET_V:g} V target at {STRESS_A:g} A")
+        print(f"  the chosen link misses the plan's {VOLTAGE_TARGET_V:g} V at {STRESS_A:g} A")
 
 
 def main(argv=None):

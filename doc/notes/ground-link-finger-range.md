@@ -9,3 +9,5 @@ The card puts 0.001 ng / W ohm of well resistance behind the drain junctions of 
 ## Fix
 
 Each device is now 2200 instances of a single finger of 10 um at L = 4 um (22000 um), written as one line with the kit's own multiplier m. A DC sweep at ss_cold showed that m = N gives the same link voltage as N separate instances (ground-link-multiplier.md), so the instance count no longer costs simulation time. Every instance sits in a cell of an n+ tap mesh, and the sizing sweep refuses rows outside the card's range. On the schematic, the glink bench gives 1.80 uA at ff_hot and 4.13 V at 1.29 A at ss_cold, and hbm_vdda_gndd gives at most 6.11 V on the level-shifter oxide (ss_hot), with every device of both benches inside its card's range (`signoff sim signoff/mirail.toml glink hbm_vdda_gndd --corner tt,ss_cold,ss_hot,ff_hot --schematic`).
+
+The link has since been chosen again by area, with the same kind of instance: 909 single fingers of 10 um at L = 1.75 um a device, 0.267 mm2 against 0.905 mm2 (ground-link-stress-voltage.md).
