@@ -3,9 +3,14 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// exp(x) that turns linear above 80, so Newton steps far from the solution stay finite
+`define EXPLIM(x) ((x) < 80.0 ? exp(x) : exp(80.0) * ((x) - 79.0))
+
 module level_shifter_va(vddd, gndd, vdda, gnda, in, out, outb, inb);
     inout vddd, gndd, vdda, gnda, in, out, outb, inb;
     electrical vddd, gndd, vdda, gnda, in, out, outb, inb;
+    // inner ends of the latch junctions, each behind its series resistance
+    electrical out_well, outb_well, out_bulk, outb_bulk;
 
     // pull-up of the high output, a PMOS whose gate is the low output (stress transient)
     parameter real kp = 1e-5 from (0:inf);
@@ -32,10 +37,27 @@ module level_shifter_va(vddd, gndd, vdda, gnda, in, out, outb, inb);
     // leak on every driven node, so that a floating VDDD still has a DC path
     parameter real goff = 1e-12 from (0:inf);
 
+    // latch PMOS drain to n-well, from out and outb to VDDA (level shifter, VDDA swept below the outputs)
+    parameter real isd_p = 1e-16 from (0:inf);
+    parameter real nd_p = 1.0 from (0:inf);
+    parameter real isr_p = 1e-14 from [0:inf);
+    parameter real nr_p = 2.0 from (0:inf);
+    parameter real rs_p = 1e4 from (0:inf);
+
+    // latch NMOS drain to substrate, from GNDA to out and outb (level shifter, GNDA swept above the outputs)
+    parameter real isd_n = 1e-16 from (0:inf);
+    parameter real nd_n = 1.0 from (0:inf);
+    parameter real isr_n = 1e-14 from [0:inf);
+    parameter real nr_n = 2.0 from (0:inf);
+    parameter real rs_n = 1e3 from (0:inf);
+
+    // the corner's temperature, so that the card alone fixes the thermal voltage
+    parameter real tfit = 27.0 from (-273.15:inf);
+
     // 1 when outb follows VDDA, 0 when out does (stress transient, the worse copy)
     parameter integer outb_high = 1 from [0:1];
 
-    real high, up, down;
+    real high, up, down, phit;
 
     analog function real step;
         input x;
@@ -58,8 +80,18 @@ module level_shifter_va(vddd, gndd, vdda, gnda, in, out, outb, inb);
         end
     endfunction
 
+    // diffusion and recombination currents of one junction with v across it
+    analog function real junction;
+        input v, isd, nd, isr, nr, phit;
+        real v, isd, nd, isr, nr, phit;
+        begin
+            junction = isd * (`EXPLIM(v / (nd * phit)) - 1.0) + isr * (`EXPLIM(v / (nr * phit)) - 1.0);
+        end
+    endfunction
+
     analog begin
         high = outb_high;
+        phit = `P_K * (tfit + `P_CELSIUS0) / `P_Q;
 
         // input inverter
         up = ginv * step((V(vddd, in) - vinv) / vslope) + goff;
@@ -76,6 +108,16 @@ module level_shifter_va(vddd, gndd, vdda, gnda, in, out, outb, inb);
         I(vdda, out) <+ (1.0 - high) * pull_up(V(vdda, outb), V(vdda, out), kp, vtp, vslope);
         I(outb, gnda) <+ (1.0 - high) * glow
             * (V(outb, gnda) - alpha * (1.0 - step((V(in, gnda) - vtn) / vslope)) * V(vdda, gnda));
+
+        // latch junctions, off unless an output leaves the span of the rails
+        I(out, out_well) <+ junction(V(out, out_well), isd_p, nd_p, isr_p, nr_p, phit);
+        I(out_well, vdda) <+ V(out_well, vdda) / rs_p;
+        I(outb, outb_well) <+ junction(V(outb, outb_well), isd_p, nd_p, isr_p, nr_p, phit);
+        I(outb_well, vdda) <+ V(outb_well, vdda) / rs_p;
+        I(gnda, out_bulk) <+ junction(V(gnda, out_bulk), isd_n, nd_n, isr_n, nr_n, phit);
+        I(out_bulk, out) <+ V(out_bulk, out) / rs_n;
+        I(gnda, outb_bulk) <+ junction(V(gnda, outb_bulk), isd_n, nd_n, isr_n, nr_n, phit);
+        I(outb_bulk, outb) <+ V(outb_bulk, outb) / rs_n;
 
         // node loads
         I(out, gnda) <+ (1.0 - (1.0 - high) * couple) * c_out * ddt(V(out, gnda)) + goff * V(out, gnda);

@@ -12,6 +12,11 @@ SHIFTER = {"alpha": 0.35, "kp": 6e-6, "vtp": 0.2, "couple": 0.15, "outb_high": 1
            "c_out": 47e-15, "c_outb": 37e-15, "c_inb": 17e-15}
 CAPACITANCE = 150e-12
 
+# latch junctions at 27 C, near the tt fit
+JUNCTIONS = {"p": {"isd": 5e-20, "nd": 1.02, "isr": 3e-15, "nr": 1.95, "rs": 1.2e4},
+             "n": {"isd": 1e-19, "nd": 0.97, "isr": 2e-12, "nr": 4.0, "rs": 900.0}}
+JUNCTION_PARAMS = {f"{name}_{kind}": value for kind, law in JUNCTIONS.items() for name, value in law.items()}
+
 
 def link_curves(link_params):
     voltage = np.round(np.arange(-6.0, 6.0001, 2e-3), 6)
@@ -40,9 +45,24 @@ def shifter_curves(shifter):
     return curves
 
 
+def junction_voltage():
+    start, stop, step = link.JUNCTION_SWEEP_V
+    return np.round(np.arange(start, stop + step / 2, step), 6)
+
+
+def junction_curves(laws, temperature=LINK["tfit"]):
+    voltage = junction_voltage()
+    curves = {}
+    for kind, law in laws.items():
+        curves[f"ls_junction_{kind}_v"] = voltage
+        for tip in link.TIPS:
+            curves[f"ls_junction_{kind}_{tip}"] = link.junction_law(law, voltage, temperature)
+    return curves
+
+
 @pytest.fixture(scope="module")
 def curves():
-    return {**link_curves(LINK), **shifter_curves(SHIFTER)}
+    return {**link_curves(LINK), **shifter_curves(SHIFTER), **junction_curves(JUNCTIONS)}
 
 
 @pytest.fixture(scope="module")
@@ -134,6 +154,53 @@ def test_shifter_doubled_kp_found(curves):
     assert link.fit(doubled)[0]["kp"] == pytest.approx(2 * SHIFTER["kp"], rel=0.01)
 
 
+def test_junction_parameters_recovered(fitted):
+    params, errors = fitted
+    for kind, law in JUNCTIONS.items():
+        for name, value in law.items():
+            assert params[f"{name}_{kind}"] == pytest.approx(value, rel=0.02), f"{name}_{kind}"
+        assert errors[f"ls_junction_{kind}_v"] < 1e-3
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_junction_doubled_saturation_current_found(kind):
+    law = JUNCTIONS[kind]
+    doubled = {**law, "isd": 2 * law["isd"]}
+    voltage = junction_voltage()
+    current = link.junction_law(doubled, voltage, LINK["tfit"])
+    found = link.fit_junction(voltage, {"out": current, "outb": current}, LINK["tfit"])
+    assert found["isd"] == pytest.approx(2 * law["isd"], rel=0.02)
+    assert found["rs"] == pytest.approx(law["rs"], rel=0.02)
+
+
+def test_junction_law_holds_the_diode_equation():
+    law = JUNCTIONS["p"]
+    voltage = np.linspace(0.3, 1.2, 10)
+    current = link.junction_law(law, voltage, LINK["tfit"])
+    inner = voltage - law["rs"] * current
+    phit = link.thermal_voltage(LINK["tfit"])
+    expected = law["isd"] * np.expm1(inner / (law["nd"] * phit)) + law["isr"] * np.expm1(inner / (law["nr"] * phit))
+    assert np.allclose(current, expected, rtol=1e-9)
+    # 0.8 V across the p junction at 27 C carries about 1 uA, with about 12 mV on rs
+    assert 3e-7 < float(link.junction_law(law, 0.8, LINK["tfit"])) < 3e-6
+
+
+@pytest.mark.parametrize("worse", ["out", "outb"])
+def test_junction_error_takes_the_worse_output(worse):
+    law = JUNCTIONS["p"]
+    voltage = junction_voltage()
+    current = link.junction_law(law, voltage, LINK["tfit"])
+    assert link.junction_error(law, voltage, {"out": current, "outb": current}, LINK["tfit"]) < 1e-3
+
+    # Twice the current on one output: at the top of the band (10 uA) the law needs n phit ln 2
+    # more across the junction and 5 uA more through rs, 18 mV + 60 mV.
+    currents = {tip: 2 * current if tip == worse else current for tip in link.TIPS}
+    error = link.junction_error(law, voltage, currents, LINK["tfit"])
+    top = link.JUNCTION_CHECK_A[1]
+    expected = law["nd"] * link.thermal_voltage(LINK["tfit"]) * np.log(2) + law["rs"] * top / 2
+    assert error == pytest.approx(expected, rel=0.03)
+
+
 def test_cards(fitted):
     params, _ = fitted
     text = link.cards(params)
@@ -142,6 +209,9 @@ def test_cards(fitted):
     assert lines[1].startswith(".model level_shifter_m level_shifter_va (")
     assert lines[1].endswith(" outb_high=1)")
     assert f"rs={params['rs']:.8g}" in lines[0]
+    assert f"isd_p={params['isd_p']:.8g}" in lines[1]
+    assert f"rs_n={params['rs_n']:.8g}" in lines[1]
+    assert f"tfit={params['tfit']:.8g}" in lines[1]
 
 
 def test_cards_refuse_missing_value(fitted):
@@ -154,7 +224,8 @@ def test_cards_refuse_missing_value(fitted):
 # missing, empty and garbled curves
 
 @pytest.mark.parametrize("name", ["link_v", "link_i", "temperature_c", "link_cap_f", "ls_time",
-                                  "ls_vdda", "ls_out_outb", "ls_outb_caps"])
+                                  "ls_vdda", "ls_out_outb", "ls_outb_caps", "ls_junction_p_v",
+                                  "ls_junction_p_out", "ls_junction_n_outb"])
 def test_missing_curve_raises(curves, name):
     broken = dict(curves)
     del broken[name]
@@ -162,7 +233,8 @@ def test_missing_curve_raises(curves, name):
         link.fit(broken)
 
 
-@pytest.mark.parametrize("name", ["link_v", "link_i", "ls_time", "ls_out_out"])
+@pytest.mark.parametrize("name", ["link_v", "link_i", "ls_time", "ls_out_out", "ls_junction_n_v",
+                                  "ls_junction_p_outb"])
 def test_empty_curve_raises(curves, name):
     with pytest.raises(FitError):
         link.fit({**curves, name: np.array([])})
@@ -186,10 +258,25 @@ def garbled(curves):
         ("link_v", text), ("link_i", curves["link_i"].reshape(-1, 1)), ("ls_out_caps", caps),
         ("ls_gnda", curves["ls_gnda"][::2]), ("link_cap_f", -curves["link_cap_f"]),
         ("temperature_c", np.array([27.0, 125.0])),
+    ] + garbled_junctions(curves)
+
+
+def garbled_junctions(curves):
+    voltage = curves["ls_junction_p_v"]
+    current = curves["ls_junction_p_out"]
+    nan = current.copy()
+    nan[200] = np.nan
+    # a swapped terminal or sign reads the forward current as negative
+    return [
+        ("ls_junction_p_out", -current), ("ls_junction_n_outb", -curves["ls_junction_n_outb"]),
+        ("ls_junction_p_out", nan), ("ls_junction_p_v", voltage[::-1].copy()),
+        ("ls_junction_p_v", voltage * 0.5), ("ls_junction_p_outb", current * 1e-3),
+        ("ls_junction_n_out", curves["ls_junction_n_out"][:-3]),
+        ("ls_junction_p_v", np.array(["0"] * voltage.size)),
     ]
 
 
-@pytest.mark.parametrize("index", range(10))
+@pytest.mark.parametrize("index", range(18))
 def test_garbled_curve_raises(curves, index):
     name, values = garbled(curves)[index]
     with pytest.raises(FitError):
@@ -200,7 +287,7 @@ def test_garbled_curve_raises(curves, index):
 
 def test_compiled_link_matches_law(tmp_path):
     osdi = spice.compile_va(spice.MODEL_DIR / "ground_link.va", tmp_path.resolve())
-    params = {**LINK, "c": CAPACITANCE, **link.SHIFTER_FIXED, **SHIFTER}
+    params = {**LINK, "c": CAPACITANCE, **link.SHIFTER_FIXED, **SHIFTER, **JUNCTION_PARAMS}
     deck = "\n".join([
         "* ground link module, DC sweep",
         link.cards(params),
@@ -224,9 +311,48 @@ def test_compiled_link_matches_law(tmp_path):
     assert np.all(np.abs(current - law) <= 1e-4 * np.abs(law) + 1e-14)
 
 
+@pytest.mark.parametrize("outb_high", [1, 0])
+def test_compiled_junctions_match_law(tmp_path, outb_high):
+    osdi = spice.compile_va(spice.MODEL_DIR / "level_shifter.va", tmp_path.resolve())
+    params = {**LINK, "c": CAPACITANCE, **link.SHIFTER_FIXED, **SHIFTER, **JUNCTION_PARAMS,
+              "outb_high": outb_high}
+    # The low output's divider pulls hard on its node, so only the high output is read.
+    high = "outb" if outb_high else "out"
+    start, stop, step = link.JUNCTION_SWEEP_V
+    deck = "\n".join([
+        "* level shifter module, latch junctions",
+        link.cards(params),
+        ".option abstol=1e-15 reltol=1e-6 vntol=1e-9",
+        "Vvdda 0 vdda 0",
+        "Vgnda gnda 0 0",
+        "Vout out 0 0",
+        "Voutb outb 0 0",
+        "Nls 0 0 vdda gnda 0 out outb inb level_shifter_m",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"dc vvdda {start:g} {stop:g} {step:g}",
+        f"wrdata junction_p.dat i(v{high})",
+        f"dc vgnda {start:g} {stop:g} {step:g}",
+        f"wrdata junction_n.dat i(v{high})",
+        ".endc",
+        ".end",
+        "",
+    ])
+    spice.run(deck, tmp_path, "junctions", osdi=[osdi], kit=False)
+    for kind, sign in (("p", -1), ("n", 1)):
+        table = spice.table(tmp_path / f"junction_{kind}.dat", "v-sweep")
+        voltage, current = table["v-sweep"], sign * table[f"i(v{high})"]
+        law = link.junction_law(JUNCTIONS[kind], voltage, LINK["tfit"])
+        conducting = law > 1e-9
+        assert np.count_nonzero(conducting) > 50
+        assert np.allclose(current[conducting], law[conducting], rtol=1e-3), kind
+
+
 def test_compiled_shifter_matches_twin(tmp_path):
     osdi = spice.compile_va(spice.MODEL_DIR / "level_shifter.va", tmp_path.resolve())
-    params = {**LINK, "c": CAPACITANCE, **link.SHIFTER_FIXED, **SHIFTER}
+    params = {**LINK, "c": CAPACITANCE, **link.SHIFTER_FIXED, **SHIFTER, **JUNCTION_PARAMS}
     pwl = {name: " ".join(f"{time:g} {value:g}" for time, value in points)
            for name, points in (("vdda", link.STRESS_VDDA), ("gnda", link.STRESS_GNDA))}
     deck = "\n".join([

@@ -30,7 +30,7 @@ TAU_STEPS = 14
 RAMPS = (("ramp_1ms", 1e-3), ("ramp_100us", 1e-4))
 
 LINK_ERRORS = ("worst_decade", "leak_forward", "leak_reverse", "stress_forward_v", "stress_reverse_v",
-               "ls_oxide")
+               "ls_oxide", "ls_junction_p_v", "ls_junction_n_v")
 
 
 def error_pct(model, reference):
@@ -155,8 +155,13 @@ def run(folder, out=print):
         folder / "ramp_100us_extracted", spice.header_lines(), 1e-4)["iclamp_max_a"] * 1e6
 
     # stress matrix, model and transistors
+    # At -40 C the model's chip found no initial point, since the reverse diode's saturation
+    # current leaves its nodes without a DC path; a 1e12 ohm shunt on every node gives one.
+    # With GNDA floating (VDDA to GNDD) the operating point at -40 C still took more than the
+    # default 100 Newton steps, so the count is raised to 1000.
+    matrix_lines = model_lines(cards) + "\n.option rshunt=1e12 itl1=1000"
     for case in matrix.CASES:
-        model = matrix.run_case(case, folder / "matrix_model" / case, model_lines(cards), osdi)
+        model = matrix.run_case(case, folder / "matrix_model" / case, matrix_lines, osdi)
         transistors = matrix.run_case(case, folder / "matrix_extracted" / case, spice.header_lines())
         for key, value in model.items():
             figures[f"model_{case}_{key}"] = value
@@ -190,6 +195,10 @@ def run(folder, out=print):
     for key, value in link_parts.items():
         figures[f"fit_link_{key}"] = value
     out("source link: schematic ground_link, swept both ways")
+    out("source ls: schematic level_shifter with the loads of hbm_vdda_gndd, +2 kV VDDA-to-GNDD "
+        "rails, tipped each way by 10 fF; node capacitances at zero bias")
+    out("source ls junctions: schematic level_shifter, out and outb held at 0 V, VDDA swept 0 to "
+        "-1.2 V (latch PMOS drains) and GNDA 0 to 1.2 V (latch NMOS drains)")
     for key, value in errors.items():
         figures[f"fit_error_{key}"] = value
     return figures

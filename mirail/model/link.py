@@ -46,6 +46,21 @@ TIPS = ("out", "outb")
 SHIFTER_NODES = ("vddd", "in", "inb", "out", "outb")
 CAP_NODES = ("out", "outb", "inb")
 
+# latch junctions: each output forced at 0 V while one rail is swept past it
+JUNCTION_SWEEP_V = (0.0, 1.2, 5e-3)
+JUNCTION_KINDS = {"p": "vdda", "n": "gnda"}
+JUNCTION_REACH_V = 1.0
+JUNCTION_LEAST_A = 1e-6
+JUNCTION_TOP_A = 1e-4
+# forward voltage checked at the currents of a stress edge
+JUNCTION_CHECK_A = (1e-7, 1e-5)
+JUNCTION_NAMES = ("isd", "nd", "isr", "nr", "rs")
+JUNCTION_LOG_NAMES = ("isd", "isr", "rs")
+JUNCTION_START = {"isd": 1e-15, "nd": 1.1, "isr": 1e-10, "nr": 2.0, "rs": 1e4}
+JUNCTION_BOUNDS = {"isd": (1e-35, 1e-3), "nd": (0.5, 3.0), "isr": (1e-35, 1e-3), "nr": (1.0, 6.0),
+                   "rs": (1.0, 1e7)}
+JUNCTION_EVALUATIONS = 500
+
 # fixed parts of the level shifter card
 SHIFTER_FIXED = {"vslope": 0.08, "glow": 1e-3, "vtn": 0.7, "ginv": 1e-3, "vinv": 0.4, "goff": 1e-12}
 
@@ -94,22 +109,38 @@ def channel(x, link, phit):
             * np.tanh(x / (2 * phit)))
 
 
+def junction(v, law, phit):
+    """Diffusion and recombination current of one junction with v across it."""
+    return (law["isd"] * (explim(v / (law["nd"] * phit)) - 1)
+            + law["isr"] * (explim(v / (law["nr"] * phit)) - 1))
+
+
 def junctions(v, link, phit):
     """Current of two junctions in series with v across the pair."""
-    return (link["isd"] * (explim(v / (2 * link["nd"] * phit)) - 1)
-            + link["isr"] * (explim(v / (2 * link["nr"] * phit)) - 1))
+    return junction(v / 2, link, phit)
 
 
-def junction_string(v, link, phit):
-    """Current of the junction pair behind rs, with v across the whole string."""
+def behind_resistance(v, rs, law):
+    """Current of law(inner voltage) behind rs, with v across both."""
     v = np.asarray(v, dtype=float)
     low, high = np.minimum(v, 0.0), np.maximum(v, 0.0)
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
-        above = middle + link["rs"] * junctions(middle, link, phit) > v
+        above = middle + rs * law(middle) > v
         high = np.where(above, middle, high)
         low = np.where(above, low, middle)
-    return junctions((low + high) / 2, link, phit)
+    return law((low + high) / 2)
+
+
+def junction_string(v, link, phit):
+    """Current of the junction pair behind rs, with v across the whole string."""
+    return behind_resistance(v, link["rs"], lambda inner: junctions(inner, link, phit))
+
+
+def junction_law(law, v, celsius):
+    """Forward current of one latch junction behind its rs at v volts, as level_shifter_va computes it."""
+    phit = thermal_voltage(celsius)
+    return behind_resistance(v, law["rs"], lambda inner: junction(inner, law, phit))
 
 
 def link_law(params, v):
@@ -138,7 +169,11 @@ def _pull_up(gate, across, kp, vtp, vslope):
 
 def shifter_response(shifter, time, vdda, gnda, gate):
     """High and low outputs of level_shifter_va on the time grid, from its rails and the gate of
-    the low side's NMOS (backward Euler)."""
+    the low side's NMOS (backward Euler).
+
+    The latch junctions are left out. In the stress that this twin is fitted to, both outputs
+    stay between GNDA and VDDA, where each junction passes no more than its saturation current.
+    """
     time, vdda, gnda, gate = (np.asarray(a, dtype=float) for a in (time, vdda, gnda, gate))
     parts = {**SHIFTER_FIXED, **shifter}
     high_name, low_name = ("outb", "out") if parts["outb_high"] else ("out", "outb")
@@ -269,6 +304,30 @@ def shifter_caps_deck():
     return "\n".join(lines) + _control("ac dec 1 1meg 10meg\n" + "\n".join(lets), "shifter_caps", vectors)
 
 
+def shifter_junctions_deck():
+    start, stop, step = JUNCTION_SWEEP_V
+    lines = [
+        "* level shifter junctions: VDDA swept below the outputs, then GNDA above them",
+        spice.header_lines(),
+        "",
+        "* Both sources are written from 0 to the rail, so each sweep gives the forward bias.",
+        "Vvdda 0 vdda 0",
+        "Vgnda gnda 0 0",
+        "Vout out 0 0",
+        "Voutb outb 0 0",
+        "XLS 0 0 vdda gnda 0 out outb level_shifter",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+    ]
+    for kind, rail in JUNCTION_KINDS.items():
+        lines.append(f"dc v{rail} {start:g} {stop:g} {step:g}")
+        lines.append(f"wrdata shifter_junction_{kind}.dat i(vout) i(voutb)")
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 def stress_columns(tip):
     """Columns of the stress run for one copy, in the order of SHIFTER_NODES."""
     return [f"v(x{tip}.vddd)", f"v(x{tip}.in)", f"v(x{tip}.xls.inb)", f"v({tip}_out)", f"v({tip}_outb)"]
@@ -314,6 +373,14 @@ def runs(folder):
     caps = spice.table(folder / "shifter_caps.dat", "frequency")
     for tip in TIPS:
         curves[f"ls_{tip}_caps"] = np.array([caps[f"c_{tip}_{node}"][0] for node in CAP_NODES])
+
+    # Forward current of each junction: out of the output into VDDA, and from GNDA into the output.
+    spice.run(shifter_junctions_deck(), folder, "shifter_junctions")
+    for kind, sign in (("p", -1), ("n", 1)):
+        sweep = spice.table(folder / f"shifter_junction_{kind}.dat", "v-sweep")
+        curves[f"ls_junction_{kind}_v"] = sweep["v-sweep"]
+        for tip in TIPS:
+            curves[f"ls_junction_{kind}_{tip}"] = sign * sweep[f"i(v{tip})"]
 
     spice.run(shifter_stress_deck(), folder, "shifter_stress")
     stress = spice.table(folder / "shifter_stress.dat", "time")
@@ -367,6 +434,23 @@ def _link_curves(curves):
     if np.any(current * voltage < -FLOOR_A):
         raise FitError("link_i flows against link_v")
     return voltage, current, float(temperature[0])
+
+
+def _junction_curves(curves, kind):
+    name = f"ls_junction_{kind}"
+    voltage = _curve(curves, f"{name}_v", least=50)
+    _increasing(voltage, f"{name}_v")
+    if voltage[0] > LOW_V or voltage[-1] < JUNCTION_REACH_V:
+        raise FitError(f"{name}_v does not span {LOW_V:g} to {JUNCTION_REACH_V:g} V")
+    currents = {}
+    for tip in TIPS:
+        current = _curve(curves, f"{name}_{tip}", voltage.size)
+        if current.min() < -FLOOR_A:
+            raise FitError(f"{name}_{tip} flows against its junction ({current.min():.3g} A)")
+        if current.max() < JUNCTION_LEAST_A:
+            raise FitError(f"{name}_{tip} does not reach {JUNCTION_LEAST_A:g} A")
+        currents[tip] = current
+    return voltage, currents
 
 
 # link fit
@@ -469,6 +553,61 @@ def fit_capacitance(bias, capacitance):
     return float(np.sum(charge * bias) / np.sum(bias * bias))
 
 
+# latch junctions fit
+
+def _junction_window(voltage, current):
+    return (voltage >= LOW_V) & (current >= FLOOR_A) & (current <= JUNCTION_TOP_A)
+
+
+def _junction_params(x):
+    return {name: (math.exp(value) if name in JUNCTION_LOG_NAMES else float(value))
+            for name, value in zip(JUNCTION_NAMES, x)}
+
+
+def _junction_packed(values):
+    return np.array([math.log(values[name]) if name in JUNCTION_LOG_NAMES else values[name]
+                     for name in JUNCTION_NAMES])
+
+
+def fit_junction(voltage, currents, temperature):
+    """One diode law behind a series resistance for every output's curve of one junction kind."""
+    v, i = [], []
+    for current in currents.values():
+        window = _junction_window(voltage, current)
+        if np.count_nonzero(window) < 10:
+            raise FitError(f"fewer than 10 junction points between {FLOOR_A:g} and {JUNCTION_TOP_A:g} A")
+        v.append(voltage[window])
+        i.append(current[window])
+    v, i = np.concatenate(v), np.concatenate(i)
+
+    def residuals(x):
+        return np.log(junction_law(_junction_params(x), v, temperature) / i)
+
+    lower = _junction_packed({name: bounds[0] for name, bounds in JUNCTION_BOUNDS.items()})
+    upper = _junction_packed({name: bounds[1] for name, bounds in JUNCTION_BOUNDS.items()})
+    result = least_squares(residuals, _junction_packed(JUNCTION_START), bounds=(lower, upper),
+                           x_scale="jac", max_nfev=JUNCTION_EVALUATIONS)
+    if result.status <= 0:
+        raise FitError(f"junction fit stopped after {result.nfev} evaluations: {result.message}")
+    return _junction_params(result.x)
+
+
+def junction_error(law, voltage, currents, temperature):
+    """Worst error of the law's forward voltage, in volts, at every output's simulated currents
+    from JUNCTION_CHECK_A[0] to JUNCTION_CHECK_A[1]."""
+    grid = np.arange(0.0, voltage.max() + 1.0, 1e-3)
+    levels = junction_law(law, grid, temperature)
+    worst = 0.0
+    for tip, current in currents.items():
+        band = (current >= JUNCTION_CHECK_A[0]) & (current <= JUNCTION_CHECK_A[1])
+        if not np.any(band):
+            raise FitError(f"no point of the {tip} junction curve between {JUNCTION_CHECK_A[0]:g} "
+                           f"and {JUNCTION_CHECK_A[1]:g} A")
+        model_v = np.interp(current[band], levels, grid)
+        worst = max(worst, float(np.abs(model_v - voltage[band]).max()))
+    return worst
+
+
 # level shifter fit
 
 def _shifter_curves(curves):
@@ -551,12 +690,18 @@ def fit(curves):
     bias = _curve(curves, "link_cap_v", least=3)
     capacitance = _curve(curves, "link_cap_f", bias.size)
     time, rails, copies = _shifter_curves(curves)
+    junction_curves = {kind: _junction_curves(curves, kind) for kind in JUNCTION_KINDS}
 
     link_capacitance = fit_capacitance(bias, capacitance)
     link = fit_link(voltage, current, temperature)
     link["c"] = link_capacitance
     shifter, shifter_errors = fit_shifter(time, rails, copies)
     params = {**link, **SHIFTER_FIXED, **shifter}
+    junction_errors = {}
+    for kind, (junction_v, junction_i) in junction_curves.items():
+        law = fit_junction(junction_v, junction_i, temperature)
+        params |= {f"{name}_{kind}": value for name, value in law.items()}
+        junction_errors[kind] = junction_error(law, junction_v, junction_i, temperature)
 
     report = link_errors(link, voltage, current)
     errors = {"worst_decade": report["worst_decade"]}
@@ -567,6 +712,8 @@ def fit(curves):
     errors["ls_oxide"] = shifter_errors["oxide_relative"]
     errors["ls_high_v"] = shifter_errors["high_max_error_v"]
     errors["ls_low_v"] = shifter_errors["low_max_error_v"]
+    for kind, value in junction_errors.items():
+        errors[f"ls_junction_{kind}_v"] = value
     return params, errors
 
 
@@ -580,7 +727,8 @@ def cards(params):
     """The .model lines of both modules."""
     link_order = LINK_NAMES + ("c", "tfit")
     shifter_order = (SHIFTER_NAMES + tuple(SHIFTER_FIXED) + tuple(f"c_{node}" for node in CAP_NODES)
-                     + ("outb_high",))
+                     + tuple(f"{name}_{kind}" for kind in JUNCTION_KINDS for name in JUNCTION_NAMES)
+                     + ("tfit", "outb_high"))
     missing = [key for key in link_order + shifter_order if key not in params]
     if missing:
         raise FitError(f"no value for {', '.join(missing)}")
