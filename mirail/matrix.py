@@ -4,8 +4,6 @@ Run by signoff as a command bench (python3 -m mirail.matrix) in $SIGNOFF_DIR, on
 the cells of $SIGNOFF_NETLIST. A failed simulation or measurement ends it with a non-zero status.
 """
 
-import argparse
-import os
 import re
 import sys
 from collections import namedtuple
@@ -18,7 +16,7 @@ import numpy as np
 from mirail import oxide
 from mirail.measure import MeasurementError, WaveformError, peak, read_waveform, value_at, worst
 from mirail.model import spice
-from mirail.post import report
+from mirail.post import command_main
 
 BENCH = spice.ROOT / "benches" / "hbm_vdda_gndd.sp"
 RECORD_S = 2e-6
@@ -247,20 +245,8 @@ def run(folder, out=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mirail.matrix")
-    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
-    options = parser.parse_args(argv)
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("matrix: no run folder, give --dir or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = run(folder)
-    except (spice.SimulationError, oxide.NetlistError, WaveformError, MeasurementError) as error:
-        print(f"matrix: {error}", file=sys.stderr)
-        return 1
-    return report(figures, "matrix")
-
+    return command_main("python3 -m mirail.matrix", "matrix", run,
+                        (spice.SimulationError, oxide.NetlistError, WaveformError, MeasurementError), argv)
 
 if __name__ == "__main__":
     sys.exit(main())

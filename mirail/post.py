@@ -16,9 +16,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
 
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    folder = run_folder(options, "post")
     if not folder:
-        print("post: no run folder, give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
         module = importlib.import_module(f"mirail.figures.{options.bench}")
@@ -36,6 +35,30 @@ def main(argv=None):
         return 1
 
     return report(figures, f"post {options.bench}")
+
+
+def run_folder(options, label):
+    """The run folder, --dir or else $SIGNOFF_DIR; None, with a message, when neither is given."""
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{label}: no run folder, give --dir or set SIGNOFF_DIR", file=sys.stderr)
+    return folder
+
+
+def command_main(prog, label, run, errors, argv=None):
+    """main() of a command bench: run(folder) in the run folder, its figures printed for signoff,
+    and a non-zero status when a simulation or measurement fails."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    folder = run_folder(parser.parse_args(argv), label)
+    if not folder:
+        return 2
+    try:
+        figures = run(folder)
+    except errors as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    return report(figures, label)
 
 
 def report(figures, label):

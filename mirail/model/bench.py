@@ -10,7 +10,6 @@ import os
 for _variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_variable, "1")
 
-import argparse  # noqa: E402
 import math  # noqa: E402
 import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
@@ -19,7 +18,7 @@ from mirail.measure import MeasurementError, WaveformError  # noqa: E402
 from mirail.model import chain, core, link, matrix, mn, spice, stress
 from mirail.model.fit import FitError  # noqa: E402
 from mirail.oxide import NetlistError  # noqa: E402
-from mirail.post import report  # noqa: E402
+from mirail.post import command_main  # noqa: E402
 
 MODEL_NETLIST = spice.MODEL_DIR / "mirail.spice"
 
@@ -205,20 +204,8 @@ def run(folder, out=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mirail.model.bench")
-    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
-    options = parser.parse_args(argv)
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("model: no run folder, give --dir or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = run(folder)
-    except (spice.SimulationError, NetlistError, FitError, WaveformError, MeasurementError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    return report(figures, "model")
-
+    return command_main("python3 -m mirail.model.bench", "model", run,
+                        (spice.SimulationError, NetlistError, FitError, WaveformError, MeasurementError), argv)
 
 if __name__ == "__main__":
     sys.exit(main())
