@@ -1,13 +1,12 @@
-import numpy as np
 import pytest
 
 from mirail import matrix
 from mirail.measure import MeasurementError, WaveformError
 from mirail.oxide import Worst
+import matrix_cases
+from matrix_cases import elements
 
 CHIP = matrix.WHOLE_CHIP
-STEPS = 401
-PEAK_S = 10e-9
 
 # A +2 kV VDDA-to-VDDD stress. Every node of the chip sits at 0 V unless named here, and each
 # level is reached at 10 ns. With the extra load on out, outb is 6.0 V above the gate of XMND
@@ -22,32 +21,12 @@ OUT_HIGH = OUTB_HIGH | {"vdda_pad": 9.4, "out": 7.0, "outb": 4.0, "in": 0.0,
                         "iclamp": 1.28, "ilink": 1.26, "idiode12": -1.26}
 
 
-def shape():
-    time = np.linspace(0.0, matrix.RECORD_S, STEPS)
-    return time, np.where(time < PEAK_S, time / PEAK_S, np.exp(-(time - PEAK_S) / 150e-9))
-
-
-def write_copy(folder, case, copy, levels, sign=1, chip=CHIP):
-    time, pulse = shape()
-    columns = [time] + [sign * levels.get(key, 0.0) * pulse for key in chip.nodes + list(chip.currents)]
-    header = " ".join(["time"] + chip.vectors(copy))
-    rows = "\n".join(" ".join(f"{value:.7e}" for value in row) for row in np.column_stack(columns))
-    (folder / f"{case}_{copy}.dat").write_text(f"{header}\n{rows}\n")
+def write_copy(folder, case, copy, levels, sign=1):
+    matrix_cases.write_copy(folder, case, copy, levels, CHIP, sign)
 
 
 def write_case(folder, case, first, second, sign=1):
-    write_copy(folder, case, "out", first, sign)
-    write_copy(folder, case, "outb", second, sign)
-
-
-def elements(deck_text):
-    """Nodes of each V and R element of the deck, by lower-case name."""
-    found = {}
-    for line in deck_text.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "VvRrIi":
-            found[fields[0].lower()] = fields[1:]
-    return found
+    matrix_cases.write_case(folder, case, first, second, CHIP, sign)
 
 
 # cases

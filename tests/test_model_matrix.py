@@ -3,11 +3,11 @@ import pytest
 
 from mirail.measure import MeasurementError, WaveformError
 from mirail.model import matrix
+import matrix_cases
+from matrix_cases import elements as pads_of
 
 # The synthetic stress rises to its peak at 10 ns and decays with 150 ns. Every signal is
 # a level times that shape, so each figure is the level of its worst copy.
-STEPS = 401
-PEAK_S = 10e-9
 
 # A VDDA-to-GNDD stress as the transistors see it. With the extra load on out, outb sits
 # at 5.5 V against the gate of XMND at GNDD. With it on outb, out reaches 5.9 V against the
@@ -19,35 +19,8 @@ LATCH_OUT_HIGH = LATCH_OUTB_HIGH | {"vdda_pad": 7.2, "vdda": 6.2, "out": 5.9, "o
                                     "iclamp": 1.27, "idiode": -0.003, "ilink": 1.28}
 
 
-def shape():
-    time = np.linspace(0.0, matrix.RECORD_S, STEPS)
-    return time, np.where(time < PEAK_S, time / PEAK_S, np.exp(-(time - PEAK_S) / 150e-9))
-
-
-def write_copy(folder, case, copy, levels, sign=1):
-    time, pulse = shape()
-    columns = [time]
-    for key in matrix.CHIP.nodes + list(matrix.CHIP.currents):
-        level = levels[key]
-        columns.append(sign * level * pulse if np.isscalar(level) else np.asarray(level))
-    header = " ".join(["time"] + matrix.CHIP.vectors(copy))
-    rows = "\n".join(" ".join(f"{value:.7e}" for value in row) for row in np.column_stack(columns))
-    (folder / f"{case}_{copy}.dat").write_text(f"{header}\n{rows}\n")
-
-
 def write_case(folder, case, first, second, sign=1):
-    write_copy(folder, case, "out", first, sign)
-    write_copy(folder, case, "outb", second, sign)
-
-
-def pads_of(deck_text):
-    """Nodes of each V and R element in the chip subcircuit, by lower-case name."""
-    elements = {}
-    for line in deck_text.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "VvRrIi":
-            elements[fields[0].lower()] = fields[1:]
-    return elements
+    matrix_cases.write_case(folder, case, first, second, matrix.CHIP, sign)
 
 
 # figures of known waveforms
@@ -96,7 +69,7 @@ def test_peak_is_between_the_stressed_pads(tmp_path):
 
 
 def test_currents_keep_the_sign_of_their_largest_swing(tmp_path):
-    time, pulse = shape()
+    time, pulse = matrix_cases.shape()
     ringing = 0.3 * pulse - 0.9 * np.exp(-((time - 1e-6) / 50e-9) ** 2)
     levels = LATCH_OUTB_HIGH | {"ilink": ringing}
     write_case(tmp_path, "vdda_gndd_pos", levels, levels)
