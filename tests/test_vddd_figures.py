@@ -10,9 +10,9 @@ TIME = grid((0, 20e-9, 0.1e-9), (20e-9, 2e-6, 10e-9))
 STRESS = [(0, 0), (10e-9, 1.3), (1e-6, 0.01), (2e-6, 0)]
 
 
-def hbm_copy(folder, copy, rail_peak, share, sign=1):
+def hbm_copy(folder, copy, rail_peak, share, sign=1, points=STRESS):
     """One copy: the clamp takes up share of the stress current from 1 to 2 ns, the rail peaks at 10 ns."""
-    stress = sign * shape(TIME, STRESS)
+    stress = sign * shape(TIME, points)
     onset = shape(TIME, [(0, 0), (1e-9, 0), (2e-9, 1), (2e-6, 1)])
     rail = shape(TIME, [(0, 0), (10e-9, rail_peak), (2e-6, 0.1 * sign)])
     devices = hbm_vddd_gndd.probed_devices()
@@ -42,6 +42,7 @@ def test_vddd_stress_figures(hbm_folder):
     assert figures["rail_peak_v"] == pytest.approx(2.2)
     assert figures["peak_v"] == pytest.approx(1.3 * 2.2)
     assert figures["iclamp_at_peak_a"] == pytest.approx(0.9 * 1.3)
+    assert figures["turned_on"] == 1.0
     assert figures["turn_on_ns"] == pytest.approx(1 + 0.5 / 0.9, rel=5e-3)
     assert figures["rail_at_turn_on_v"] == pytest.approx(2.2 * (1 + 0.5 / 0.9) / 10, rel=5e-3)
 
@@ -129,3 +130,14 @@ def test_ramp_and_standby_read_the_vddd_pad(tmp_path):
     assert figures["idd_ua"] == pytest.approx(0.004)
     assert figures["vddd_v"] == pytest.approx(1.2)
 
+
+
+def test_clamp_that_never_turns_on_keeps_its_other_figures(tmp_path):
+    # the stress ends above zero, so that its tail cannot meet the clamp's
+    hbm_copy(tmp_path, "xout", 0.9, 0.1, points=STRESS[:-1] + [(2e-6, 0.005)])
+    hbm_copy(tmp_path, "xoutb", 0.9, 0.95)
+    hbm_copy(tmp_path, "xneg", -0.9, 0.0, sign=-1)
+    figures = hbm_vddd_gndd.measure(tmp_path, out=lambda line: None)
+    assert figures["turned_on"] == 0.0
+    assert "turn_on_ns" not in figures
+    assert figures["iclamp_at_peak_a"] == pytest.approx(0.1 * 1.3)

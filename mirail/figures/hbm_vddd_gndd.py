@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from mirail import oxide
-from mirail.measure import crossing_time, peak, read_waveform, value_at, value_at_peak, worst
+from mirail.measure import MeasurementError, crossing_time, peak, read_waveform, value_at, value_at_peak, worst
 
 STOP_S = 2e-6
 
@@ -69,10 +69,14 @@ def measure(folder, out=print):
     rails = {copy: peak(time, signals["vddd"] - signals["gndd"])[1]
              for copy, (time, signals) in copies.items() if copy in POSITIVE}
     figures["rail_peak_v"] = worst(rails)[1]
-    turns = {copy: turn_on(*copies[copy]) for copy in POSITIVE}
-    later = worst({copy: at for copy, (at, _) in turns.items()})[0]
-    figures["turn_on_ns"] = turns[later][0] * 1e9
-    figures["rail_at_turn_on_v"] = turns[later][1]
+    # A clamp that never takes half of the stress current has no turn-on time.
+    try:
+        turns = {copy: turn_on(*copies[copy]) for copy in POSITIVE}
+    except MeasurementError:
+        figures["turned_on"] = 0.0
+    else:
+        later = worst({copy: at for copy, (at, _) in turns.items()})[0]
+        figures |= {"turned_on": 1.0, "turn_on_ns": turns[later][0] * 1e9, "rail_at_turn_on_v": turns[later][1]}
 
     # -2 kV: the pads go negative, so the peak is the lowest pad voltage
     time, signals = copies[NEGATIVE]
