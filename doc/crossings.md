@@ -7,8 +7,11 @@ that the four corners leave out, with sweeps/sweeps.toml, which adds these corne
 signoff/mirail.toml. Each cell is the row's worst figure at that crossing as `signoff sim` judged
 it, and **missed** marks a figure outside its limit. The first-stage ratio is judged against the
 plan's 0.7 to 0.8 budget, which is not a limit of the specification. A row with its own supply
-(the ramp and recovery at 3.6 V, standby at 3.3 V) keeps it, so the crossing's supply reaches
-the unpowered stress, the scheme's ramp, the loop and the ratio.
+(the ramp and recovery at 3.6 V, standby at 3.3 V, and on VDDD the ramp and recovery at 1.32 V
+and standby at 1.2 V and 1.32 V) keeps it, so the crossing's supply reaches the unpowered
+stress, the scheme's ramp, the loop and the ratio. A row that holds at one corner only is
+judged at every crossing all the same, so the standby limits of 1 uA at 27 C, typical, are
+judged at the hot crossings too, where the limit of 5 uA at 125 C is the one that applies.
 
 | row | limit | ss_cold_wcs | ss_hot_wcs | ff_hot_3v0 | ff_cold_bcs | ff_hot_bcs | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -19,17 +22,28 @@ the unpowered stress, the scheme's ramp, the loop and the ratio.
 | Highest clamp current from 10 us after a 2 kV stress, VDDA held at 3.6 V through 1 ohm | at most 20 uA | 0.0026763 | 0.052988 | 0.71478 | 0.0012086 | 0.71215 | 0.00090586 | 0.12704 | 0.00084418 | 0.32492 |
 | Standby current at 3.3 V, 27 C, typical | at most 1 uA | 0.0012005 | 0.045117 | 0.63231 | 0.00060512 | 0.63001 | 0.00037402 | 0.11341 | 0.00028431 | 0.28586 |
 | Standby current at 3.3 V, fast, 125 C | at most 5 uA | 0.0012005 | 0.045117 | 0.63231 | 0.00060512 | 0.63001 | 0.00037402 | 0.11341 | 0.00028431 | 0.28586 |
-| Worst level-shifter thick-oxide gate voltage under a +2 kV VDDA-to-GNDD stress, GNDA floating | at most 8 V | 6.0502 | 6.0765 | 5.7611 | 5.7128 | 5.7884 | 5.9664 | 6.0178 | 5.7805 | 5.8311 |
-| Ground-link current at a 0.3 V ground offset, either sign, fast, 125 C | at most 2 uA | 6.7203e-07 | 0.48833 | 1.7983 | 1.093e-05 | 1.7983 | 5.3766e-06 | 1.2625 | 1.3344e-06 | 0.65567 |
+| Worst level-shifter thick-oxide gate voltage under a +2 kV VDDA-to-GNDD stress, GNDA floating | at most 8 V | 6.3058 | 6.3854 | 6.061 | 5.9552 | 6.0885 | 6.2151 | 6.3217 | 6.0282 | 6.1362 |
+| Ground-link current at a 0.3 V ground offset, either sign, fast, 125 C | at most 2 uA | 8.033e-07 | 0.42463 | 1.7983 | 1.374e-05 | 1.7983 | 6.657e-06 | 1.2316 | 1.6105e-06 | 0.59713 |
 | Whole circuit: clamp conducts on the 2 kV edge and stays off on the 0.1 ms ramp, typical | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | Whole circuit: clamp conducts on the 2 kV edge and stays off on the 0.1 ms ramp | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | Phase margin of the rail, chain and Mn loop, biased by a stress tail current of 30 mA and 300 mA | at least 45 deg | 49.542 | 53.584 | 51.096 | 45.989 | 50.193 | 47.101 | 51.408 | 48.16 | 52.169 |
 | Level shifter passes both edges of a VDDD-domain input to out and outb in the VDDA domain | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Worst sg13_lv gate-oxide voltage of the level shifter and of esd12_clamp, +2 kV VDDD to GNDD | at most 2.9 V | 1.8032 | 2.1595 | 1.9164 | 1.5713 | 1.9178 | 1.7381 | 2.0919 | 1.6296 | 1.9766 |
+| VDDD clamp current at the stress-current peak of a +2 kV VDDD-to-GNDD stress | at least 1.2 A | 1.2866 | 1.2856 | 1.286 | 1.2873 | 1.2864 | 1.2869 | 1.2859 | 1.2871 | 1.2861 |
+| VDDD clamp current throughout a 0.1 ms VDDD ramp to 1.32 V | at most 20 uA | 0.41356 | 0.44701 | 7.3316 | 0.30435 | 5.1661 | 0.36863 | 2.6484 | 0.37019 | 0.90552 |
+| Highest VDDD clamp current from 10 us after a 2 kV stress, VDDD at 1.32 V through 1 ohm, worse of a stiff and an inductive supply | at most 20 uA | 0.0017936 | 0.14238 | 4.1775 | 0.023466 | 3.8377 | 0.0042019 | 1.319 | 0.010247 | 0.66623 |
+| Worst thin-oxide voltage of a 2 kV VDDD stress on a chip powered at 1.32 V behind a 1 uH lead | at most 2.9 V | 2.323 | 2.3593 | 2.0784 | 2.1282 | 2.1054 | 2.1924 | 2.185 | 2.2551 | 2.2673 |
+| VDDD clamp standby current at 1.2 V, 27 C, typical | at most 1 uA | 0.0012141 | 0.12879 | 3.7649 **missed** | 0.014285 | 3.4933 **missed** | 0.0026297 | 1.2045 **missed** | 0.0057338 | 0.60978 |
+| VDDD clamp standby current at 1.32 V, fast, 125 C | at most 5 uA | 0.0018983 | 0.14177 | 4.1767 | 0.023405 | 3.8375 | 0.0041056 | 1.3185 | 0.010161 | 0.6659 |
+| Phase margin of the VDDD rail, chain and Mn loop over det, biased by a stress tail current of 30 mA and 300 mA | at least 45 deg | 58.382 | 59.992 | 60.072 | 58.771 | 60.518 | 58.994 | 60.114 | 58.66 | 60.034 |
 | First-stage switching ratio at the corner supply, plan budget | at least 0.7, at most 0.8 | 0.71769 | 0.74917 | 0.79134 | 0.77976 | 0.79684 | 0.76335 | 0.78711 | 0.74118 | 0.76487 |
+| First-stage switching ratio of the VDDD chain at the corner's VDDD, printed | at least 0.45, at most 0.8 | 0.52476 | 0.54147 | 0.6044 | 0.60648 | 0.60414 | 0.59082 | 0.60039 | 0.55034 | 0.55459 |
 
 ## Misses
 
-None at these crossings.
+- VDDD clamp standby current at 1.2 V, 27 C, typical: 3.7649 uA at ff_hot_3v0 vddd=1.2 (missed on the schematic)
+- VDDD clamp standby current at 1.2 V, 27 C, typical: 3.4933 uA at ff_hot_bcs vddd=1.2 (missed on the schematic)
+- VDDD clamp standby current at 1.2 V, 27 C, typical: 1.2045 uA at sf_hot vddd=1.2 (missed on the schematic)
 
 ## Every figure the benches printed
 
@@ -38,15 +52,23 @@ ss_cold_wcs:
 ```
 hbm_vdda_gnda ss_cold_wcs: peak_v=2.6618, stress_peak_a=1.2882, iclamp_at_peak_a=1.2818, rail_after_500ns_v=1.0117, turn_on_ns=1.3813, released=1, release_us=1.3827, iclamp_at_release_ma=0.17722
 ramp ss_cold_wcs vdd=3.6: iclamp_max_ua=1.4118, vdda_at_max_v=0.85869, vdda_end_v=3.6
-recovery ss_cold_wcs vdd=3.6: iclamp_after_10us_ua=0.0026763, iclamp_after_10us_stiff_ua=5.0937e-07, iclamp_after_10us_inductive_ua=0.0026763, worse_release_inductive=1, stress_iclamp_peak_a=0.021856, stress_peak_v=4.8831, powered_peak_v=6.2766, powered_iclamp_peak_a=1.303, powered_turn_on_ns=1.5675, switch_on_release_us=6.8579
+recovery ss_cold_wcs vdd=3.6: iclamp_after_10us_ua=0.0026763, iclamp_after_10us_stiff_ua=5.0937e-07, iclamp_after_10us_inductive_ua=0.0026763, worse_release_inductive=1, stress_iclamp_peak_a=0.021856, stress_peak_v=4.8831, powered_peak_v=6.2766, powered_iclamp_peak_a=1.303, powered_turn_on_ns=1.5675, switch_on_iclamp_a=1.1337, switch_on_release_us=6.8579
 standby ss_cold_wcs vdd=3.3: idd_ua=0.0012005, vdda_v=3.3
-hbm_vdda_gndd ss_cold_wcs: ls_vox_max_v=6.0502, ls_vox_out_v=6.0502, ls_vox_outb_v=5.7386, vdda_minus_gndd_max_v=6.2742, out_latch_v=1.8358, outb_latch_v=2.3717, iclamp_peak_a=1.2889
-glink ss_cold_wcs: ileak_ua=6.7203e-07, ileak_pos_ua=6.7203e-07, ileak_neg_ua=6.698e-07, vlink_pos_v=4.1328, vlink_neg_v=4.1328
-scheme ss_cold_wcs: works=1, iclamp_at_stress_peak_a=1.2818, stress_peak_v=2.6618, ramp_iclamp_max_ua=1.2126, ramp_end_v=3
+hbm_vdda_gndd ss_cold_wcs: ls_vox_max_v=6.3058, ls_vox_out_v=6.3058, ls_vox_outb_v=6.006, vdda_minus_gndd_max_v=6.5673, out_latch_v=1.8287, outb_latch_v=2.358, iclamp_peak_a=1.2887
+glink ss_cold_wcs: ileak_ua=8.033e-07, ileak_pos_ua=8.033e-07, ileak_neg_ua=8.021e-07, vlink_pos_v=4.41, vlink_neg_v=4.41
+scheme ss_cold_wcs: works=1, vdda_works=1, vdda_iclamp_at_stress_peak_a=1.2818, vdda_stress_peak_v=2.6618, vdda_ramp_iclamp_max_ua=1.208, vdda_ramp_end_v=3, vddd_works=1, vddd_iclamp_at_stress_peak_a=1.2866, vddd_stress_peak_v=2.298, vddd_ramp_iclamp_max_ua=0.34039, vddd_ramp_end_v=1.08
 loop ss_cold_wcs itail=0.03: phase_margin_deg=51.963, worst_vdet_v=0.8, worst_rail_v=1.509, unity_gain_hz=1.9482e+08, dc_loop_gain_db=45.613, gate_loop_points=9, phase_margin_at_500mv_deg=55.637, phase_margin_at_600mv_deg=54.447, phase_margin_at_800mv_deg=51.963, phase_margin_at_1000mv_deg=59.932, phase_margin_at_1300mv_deg=66.256, phase_margin_at_1600mv_deg=68.376, phase_margin_at_2000mv_deg=72.52, phase_margin_at_2400mv_deg=98.881, phase_margin_at_2800mv_deg=106.85
 loop ss_cold_wcs itail=0.3: phase_margin_deg=49.542, worst_vdet_v=2.4, worst_rail_v=3.2679, unity_gain_hz=7.8374e+08, dc_loop_gain_db=61.347, gate_loop_points=11, phase_margin_at_500mv_deg=56.132, phase_margin_at_600mv_deg=56.13, phase_margin_at_800mv_deg=66.981, phase_margin_at_1000mv_deg=68.683, phase_margin_at_1300mv_deg=68.604, phase_margin_at_1600mv_deg=62.662, phase_margin_at_2000mv_deg=50.637, phase_margin_at_2400mv_deg=49.542, phase_margin_at_2800mv_deg=50.908, phase_margin_at_3200mv_deg=52.989, phase_margin_at_3600mv_deg=55.589
 ls_switch ss_cold_wcs: works=1, delay_rise_ns=2.8439, delay_fall_ns=0.72445
+hbm_vddd_gndd ss_cold_wcs: thin_oxide_max_v=1.8032, thick_oxide_max_v=1.8039, iclamp_at_peak_a=1.2866, peak_v=2.298, rail_peak_v=1.8062, turn_on_ns=0.70164, rail_at_turn_on_v=1.2743, negative_peak_v=-1.4974, negative_idiode_a=-1.2473, negative_iclamp_a=-0.04134, negative_thin_oxide_max_v=1.0049, negative_thick_oxide_max_v=0.87822
+ramp_vddd ss_cold_wcs vddd=1.32: iclamp_max_ua=0.41356, vddd_at_max_v=0.43522, vddd_end_v=1.32
+recovery_vddd ss_cold_wcs vddd=1.32: iclamp_after_10us_ua=0.0017936, iclamp_after_10us_stiff_ua=0.0014137, iclamp_after_10us_inductive_ua=0.0017936, worse_release_inductive=1, stress_iclamp_peak_a=0.47947, stress_peak_v=2.1433, powered_peak_v=2.5267, powered_iclamp_peak_a=1.2846, powered_turn_on_ns=0.63537, switch_on_iclamp_a=0.17068, switch_on_release_us=3.0029, switch_on_thin_oxide_v=1.5307, powered_thin_oxide_v=2.323
+standby_vddd ss_cold_wcs vddd=1.2: idd_ua=0.0012141, vddd_v=1.2
+standby_vddd ss_cold_wcs vddd=1.32: idd_ua=0.0018983, vddd_v=1.32
+loop_vddd ss_cold_wcs itail=0.03: phase_margin_deg=58.382, worst_vdet_v=0.4, worst_rail_v=0.87212, unity_gain_hz=8.0902e+08, dc_loop_gain_db=21.589, gate_loop_points=12, phase_margin_at_200mv_deg=58.412, phase_margin_at_300mv_deg=58.396, phase_margin_at_400mv_deg=58.382, phase_margin_at_500mv_deg=74.686, phase_margin_at_600mv_deg=81.836, phase_margin_at_700mv_deg=79.364, phase_margin_at_800mv_deg=81.389, phase_margin_at_900mv_deg=79.018, phase_margin_at_1000mv_deg=74.472, phase_margin_at_1100mv_deg=69.99, phase_margin_at_1200mv_deg=66.137, phase_margin_at_1320mv_deg=62.878
+loop_vddd ss_cold_wcs itail=0.3: phase_margin_deg=59.192, worst_vdet_v=0.6, worst_rail_v=1.2012, unity_gain_hz=1.8574e+09, dc_loop_gain_db=18.178, gate_loop_points=12, phase_margin_at_200mv_deg=59.212, phase_margin_at_300mv_deg=59.207, phase_margin_at_400mv_deg=59.202, phase_margin_at_500mv_deg=59.197, phase_margin_at_600mv_deg=59.192, phase_margin_at_700mv_deg=69.995, phase_margin_at_800mv_deg=88.223, phase_margin_at_900mv_deg=92.79, phase_margin_at_1000mv_deg=89.118, phase_margin_at_1100mv_deg=84.11, phase_margin_at_1200mv_deg=79.44, phase_margin_at_1320mv_deg=74.892
 ratio ss_cold_wcs: det_switch=2.1531, ratio=0.71769
+ratio_vddd ss_cold_wcs: det_switch=0.56674, ratio=0.52476
 ```
 
 ss_hot_wcs:
@@ -54,15 +76,23 @@ ss_hot_wcs:
 ```
 hbm_vdda_gnda ss_hot_wcs: peak_v=3.4954, stress_peak_a=1.2876, iclamp_at_peak_a=1.2799, rail_after_500ns_v=0.99462, turn_on_ns=1.4508, released=1, release_us=1.446, iclamp_at_release_ma=0.13355
 ramp ss_hot_wcs vdd=3.6: iclamp_max_ua=1.1557, vdda_at_max_v=0.52534, vdda_end_v=3.6
-recovery ss_hot_wcs vdd=3.6: iclamp_after_10us_ua=0.052988, iclamp_after_10us_stiff_ua=0.048716, iclamp_after_10us_inductive_ua=0.052988, worse_release_inductive=1, stress_iclamp_peak_a=0.38548, stress_peak_v=4.8801, powered_peak_v=6.5005, powered_iclamp_peak_a=1.2975, powered_turn_on_ns=1.5867, switch_on_release_us=7.0944
+recovery ss_hot_wcs vdd=3.6: iclamp_after_10us_ua=0.052988, iclamp_after_10us_stiff_ua=0.048716, iclamp_after_10us_inductive_ua=0.052988, worse_release_inductive=1, stress_iclamp_peak_a=0.38548, stress_peak_v=4.8801, powered_peak_v=6.5005, powered_iclamp_peak_a=1.2975, powered_turn_on_ns=1.5867, switch_on_iclamp_a=0.86758, switch_on_release_us=7.0944
 standby ss_hot_wcs vdd=3.3: idd_ua=0.045117, vdda_v=3.3
-hbm_vdda_gndd ss_hot_wcs: ls_vox_max_v=6.0765, ls_vox_out_v=6.0765, ls_vox_outb_v=5.9164, vdda_minus_gndd_max_v=6.3824, out_latch_v=1.3824, outb_latch_v=1.5689, iclamp_peak_a=1.2885
-glink ss_hot_wcs: ileak_ua=0.48833, ileak_pos_ua=0.48833, ileak_neg_ua=0.48833, vlink_pos_v=3.7861, vlink_neg_v=3.7861
-scheme ss_hot_wcs: works=1, iclamp_at_stress_peak_a=1.2799, stress_peak_v=3.4951, ramp_iclamp_max_ua=0.97201, ramp_end_v=3
+hbm_vdda_gndd ss_hot_wcs: ls_vox_max_v=6.3854, ls_vox_out_v=6.3854, ls_vox_outb_v=6.2347, vdda_minus_gndd_max_v=6.7315, out_latch_v=1.4136, outb_latch_v=1.5955, iclamp_peak_a=1.2882
+glink ss_hot_wcs: ileak_ua=0.42463, ileak_pos_ua=0.42463, ileak_neg_ua=0.42463, vlink_pos_v=4.1174, vlink_neg_v=4.1174
+scheme ss_hot_wcs: works=1, vdda_works=1, vdda_iclamp_at_stress_peak_a=1.2799, vdda_stress_peak_v=3.4953, vdda_ramp_iclamp_max_ua=0.97188, vdda_ramp_end_v=3, vddd_works=1, vddd_iclamp_at_stress_peak_a=1.2856, vddd_stress_peak_v=3.0296, vddd_ramp_iclamp_max_ua=0.37822, vddd_ramp_end_v=1.08
 loop ss_hot_wcs itail=0.03: phase_margin_deg=56.873, worst_vdet_v=0.6, worst_rail_v=1.0941, unity_gain_hz=1.3371e+08, dc_loop_gain_db=41.572, gate_loop_points=11, phase_margin_at_500mv_deg=57.339, phase_margin_at_600mv_deg=56.873, phase_margin_at_800mv_deg=58.037, phase_margin_at_1000mv_deg=64.166, phase_margin_at_1300mv_deg=68.218, phase_margin_at_1600mv_deg=70.495, phase_margin_at_2000mv_deg=77.962, phase_margin_at_2400mv_deg=101.03, phase_margin_at_2800mv_deg=98.73, phase_margin_at_3200mv_deg=113.24, phase_margin_at_3600mv_deg=173.42
 loop ss_hot_wcs itail=0.3: phase_margin_deg=53.584, worst_vdet_v=2.4, worst_rail_v=3.1779, unity_gain_hz=5.6643e+08, dc_loop_gain_db=61.018, gate_loop_points=11, phase_margin_at_500mv_deg=58.645, phase_margin_at_600mv_deg=58.642, phase_margin_at_800mv_deg=58.664, phase_margin_at_1000mv_deg=67.808, phase_margin_at_1300mv_deg=70.875, phase_margin_at_1600mv_deg=67.307, phase_margin_at_2000mv_deg=61.743, phase_margin_at_2400mv_deg=53.584, phase_margin_at_2800mv_deg=55.018, phase_margin_at_3200mv_deg=58.184, phase_margin_at_3600mv_deg=62.508
 ls_switch ss_hot_wcs: works=1, delay_rise_ns=3.9169, delay_fall_ns=0.76574
+hbm_vddd_gndd ss_hot_wcs: thin_oxide_max_v=2.1595, thick_oxide_max_v=2.161, iclamp_at_peak_a=1.2856, peak_v=3.0295, rail_peak_v=2.1629, turn_on_ns=0.69857, rail_at_turn_on_v=1.2338, negative_peak_v=-1.733, negative_idiode_a=-1.2721, negative_iclamp_a=-0.016474, negative_thin_oxide_max_v=0.86526, negative_thick_oxide_max_v=0.62725
+ramp_vddd ss_hot_wcs vddd=1.32: iclamp_max_ua=0.44701, vddd_at_max_v=0.16065, vddd_end_v=1.32
+recovery_vddd ss_hot_wcs vddd=1.32: iclamp_after_10us_ua=0.14238, iclamp_after_10us_stiff_ua=0.14118, iclamp_after_10us_inductive_ua=0.14238, worse_release_inductive=1, stress_iclamp_peak_a=0.47545, stress_peak_v=2.1446, powered_peak_v=3.0232, powered_iclamp_peak_a=1.2806, powered_turn_on_ns=0.65777, switch_on_iclamp_a=0.14378, switch_on_release_us=3.0009, switch_on_thin_oxide_v=1.4873, powered_thin_oxide_v=2.3593
+standby_vddd ss_hot_wcs vddd=1.2: idd_ua=0.12879, vddd_v=1.2
+standby_vddd ss_hot_wcs vddd=1.32: idd_ua=0.14177, vddd_v=1.32
+loop_vddd ss_hot_wcs itail=0.03: phase_margin_deg=60.151, worst_vdet_v=0.3, worst_rail_v=0.81908, unity_gain_hz=6.3652e+08, dc_loop_gain_db=22.919, gate_loop_points=12, phase_margin_at_200mv_deg=60.163, phase_margin_at_300mv_deg=60.151, phase_margin_at_400mv_deg=60.637, phase_margin_at_500mv_deg=85.714, phase_margin_at_600mv_deg=87.613, phase_margin_at_700mv_deg=85.009, phase_margin_at_800mv_deg=80.739, phase_margin_at_900mv_deg=76.142, phase_margin_at_1000mv_deg=72.043, phase_margin_at_1100mv_deg=68.775, phase_margin_at_1200mv_deg=66.413, phase_margin_at_1320mv_deg=65.057
+loop_vddd ss_hot_wcs itail=0.3: phase_margin_deg=59.992, worst_vdet_v=0.7, worst_rail_v=1.2898, unity_gain_hz=1.5227e+09, dc_loop_gain_db=19.365, gate_loop_points=12, phase_margin_at_200mv_deg=60.007, phase_margin_at_300mv_deg=60.004, phase_margin_at_400mv_deg=60.001, phase_margin_at_500mv_deg=59.997, phase_margin_at_600mv_deg=59.994, phase_margin_at_700mv_deg=59.992, phase_margin_at_800mv_deg=70.426, phase_margin_at_900mv_deg=81.794, phase_margin_at_1000mv_deg=84.217, phase_margin_at_1100mv_deg=82.216, phase_margin_at_1200mv_deg=79.237, phase_margin_at_1320mv_deg=75.752
 ratio ss_hot_wcs: det_switch=2.2475, ratio=0.74917
+ratio_vddd ss_hot_wcs: det_switch=0.58479, ratio=0.54147
 ```
 
 ff_hot_3v0:
@@ -70,15 +100,23 @@ ff_hot_3v0:
 ```
 hbm_vdda_gnda ff_hot_3v0: peak_v=3.1909, stress_peak_a=1.2878, iclamp_at_peak_a=1.2811, rail_after_500ns_v=0.83997, turn_on_ns=1.3497, released=1, release_us=1.4803, iclamp_at_release_ma=0.10731
 ramp ff_hot_3v0 vdd=3.6: iclamp_max_ua=2.932, vdda_at_max_v=0.39215, vdda_end_v=3.6
-recovery ff_hot_3v0 vdd=3.6: iclamp_after_10us_ua=0.71478, iclamp_after_10us_stiff_ua=0.71187, iclamp_after_10us_inductive_ua=0.71478, worse_release_inductive=1, stress_iclamp_peak_a=0.75871, stress_peak_v=4.8169, powered_peak_v=6.0185, powered_iclamp_peak_a=1.3004, powered_turn_on_ns=1.4402, switch_on_release_us=8.7785
+recovery ff_hot_3v0 vdd=3.6: iclamp_after_10us_ua=0.71478, iclamp_after_10us_stiff_ua=0.71187, iclamp_after_10us_inductive_ua=0.71478, worse_release_inductive=1, stress_iclamp_peak_a=0.75871, stress_peak_v=4.8169, powered_peak_v=6.0185, powered_iclamp_peak_a=1.3004, powered_turn_on_ns=1.4402, switch_on_iclamp_a=0.95786, switch_on_release_us=8.7785
 standby ff_hot_3v0 vdd=3.3: idd_ua=0.63231, vdda_v=3.3
-hbm_vdda_gndd ff_hot_3v0: ls_vox_max_v=5.7611, ls_vox_out_v=5.7611, ls_vox_outb_v=5.7259, vdda_minus_gndd_max_v=6.0396, out_latch_v=1.2668, outb_latch_v=1.3579, iclamp_peak_a=1.2882
-glink ff_hot_3v0: ileak_ua=1.7983, ileak_pos_ua=1.7983, ileak_neg_ua=1.7983, vlink_pos_v=3.7483, vlink_neg_v=3.7483
-scheme ff_hot_3v0: works=1, iclamp_at_stress_peak_a=1.2811, stress_peak_v=3.1909, ramp_iclamp_max_ua=2.597, ramp_end_v=3
+hbm_vdda_gndd ff_hot_3v0: ls_vox_max_v=6.061, ls_vox_out_v=6.061, ls_vox_outb_v=6.0327, vdda_minus_gndd_max_v=6.3786, out_latch_v=1.2577, outb_latch_v=1.3446, iclamp_peak_a=1.2882
+glink ff_hot_3v0: ileak_ua=1.7983, ileak_pos_ua=1.7983, ileak_neg_ua=1.7983, vlink_pos_v=4.0679, vlink_neg_v=4.0679
+scheme ff_hot_3v0: works=1, vdda_works=1, vdda_iclamp_at_stress_peak_a=1.2811, vdda_stress_peak_v=3.191, vdda_ramp_iclamp_max_ua=2.5971, vdda_ramp_end_v=3, vddd_works=1, vddd_iclamp_at_stress_peak_a=1.286, vddd_stress_peak_v=2.7872, vddd_ramp_iclamp_max_ua=6.4994, vddd_ramp_end_v=1.08
 loop ff_hot_3v0 itail=0.03: phase_margin_deg=59.733, worst_vdet_v=0.5, worst_rail_v=0.87629, unity_gain_hz=1.298e+08, dc_loop_gain_db=39.123, gate_loop_points=10, phase_margin_at_500mv_deg=59.733, phase_margin_at_600mv_deg=60.114, phase_margin_at_800mv_deg=65.264, phase_margin_at_1000mv_deg=67.359, phase_margin_at_1300mv_deg=68.86, phase_margin_at_1600mv_deg=72.306, phase_margin_at_2000mv_deg=95.99, phase_margin_at_2400mv_deg=102, phase_margin_at_2800mv_deg=114.52, phase_margin_at_3200mv_deg=146.15
 loop ff_hot_3v0 itail=0.3: phase_margin_deg=51.096, worst_vdet_v=2.4, worst_rail_v=3.0365, unity_gain_hz=6.5592e+08, dc_loop_gain_db=55.965, gate_loop_points=11, phase_margin_at_500mv_deg=59.028, phase_margin_at_600mv_deg=59.029, phase_margin_at_800mv_deg=59.179, phase_margin_at_1000mv_deg=71.681, phase_margin_at_1300mv_deg=69.24, phase_margin_at_1600mv_deg=63.983, phase_margin_at_2000mv_deg=52.022, phase_margin_at_2400mv_deg=51.096, phase_margin_at_2800mv_deg=52.706, phase_margin_at_3200mv_deg=56.562, phase_margin_at_3600mv_deg=62.529
 ls_switch ff_hot_3v0: works=1, delay_rise_ns=3.0984, delay_fall_ns=0.4576
+hbm_vddd_gndd ff_hot_3v0: thin_oxide_max_v=1.9164, thick_oxide_max_v=1.9179, iclamp_at_peak_a=1.286, peak_v=2.7868, rail_peak_v=1.9199, turn_on_ns=0.6312, rail_at_turn_on_v=0.9995, negative_peak_v=-1.7292, negative_idiode_a=-1.249, negative_iclamp_a=-0.039384, negative_thin_oxide_max_v=0.8615, negative_thick_oxide_max_v=0.572
+ramp_vddd ff_hot_3v0 vddd=1.32: iclamp_max_ua=7.3316, vddd_at_max_v=0.13953, vddd_end_v=1.32
+recovery_vddd ff_hot_3v0 vddd=1.32: iclamp_after_10us_ua=4.1775, iclamp_after_10us_stiff_ua=4.1761, iclamp_after_10us_inductive_ua=4.1775, worse_release_inductive=1, stress_iclamp_peak_a=0.57391, stress_peak_v=2.044, powered_peak_v=2.7854, powered_iclamp_peak_a=1.2822, powered_turn_on_ns=0.55643, switch_on_iclamp_a=0.19339, switch_on_release_us=3.8534, switch_on_thin_oxide_v=1.4452, powered_thin_oxide_v=2.0784
+standby_vddd ff_hot_3v0 vddd=1.2: idd_ua=3.7649, vddd_v=1.2
+standby_vddd ff_hot_3v0 vddd=1.32: idd_ua=4.1767, vddd_v=1.32
+loop_vddd ff_hot_3v0 itail=0.03: phase_margin_deg=60.219, worst_vdet_v=0.3, worst_rail_v=0.67313, unity_gain_hz=6.7414e+08, dc_loop_gain_db=22.788, gate_loop_points=12, phase_margin_at_200mv_deg=60.226, phase_margin_at_300mv_deg=60.219, phase_margin_at_400mv_deg=78.086, phase_margin_at_500mv_deg=87.75, phase_margin_at_600mv_deg=85.862, phase_margin_at_700mv_deg=81.887, phase_margin_at_800mv_deg=77.753, phase_margin_at_900mv_deg=74.187, phase_margin_at_1000mv_deg=71.654, phase_margin_at_1100mv_deg=70.897, phase_margin_at_1200mv_deg=73.937, phase_margin_at_1320mv_deg=96.792
+loop_vddd ff_hot_3v0 itail=0.3: phase_margin_deg=60.072, worst_vdet_v=0.6, worst_rail_v=1.1233, unity_gain_hz=1.6867e+09, dc_loop_gain_db=19.177, gate_loop_points=12, phase_margin_at_200mv_deg=60.082, phase_margin_at_300mv_deg=60.079, phase_margin_at_400mv_deg=60.076, phase_margin_at_500mv_deg=60.073, phase_margin_at_600mv_deg=60.072, phase_margin_at_700mv_deg=63.349, phase_margin_at_800mv_deg=76.878, phase_margin_at_900mv_deg=82.727, phase_margin_at_1000mv_deg=82.498, phase_margin_at_1100mv_deg=79.916, phase_margin_at_1200mv_deg=76.787, phase_margin_at_1320mv_deg=73.132
 ratio ff_hot_3v0: det_switch=2.374, ratio=0.79134
+ratio_vddd ff_hot_3v0: det_switch=0.65275, ratio=0.6044
 ```
 
 ff_cold_bcs:
@@ -86,15 +124,23 @@ ff_cold_bcs:
 ```
 hbm_vdda_gnda ff_cold_bcs: peak_v=2.3624, stress_peak_a=1.2884, iclamp_at_peak_a=1.2841, rail_after_500ns_v=0.86328, turn_on_ns=1.1666, released=1, release_us=1.3758, iclamp_at_release_ma=0.17787
 ramp ff_cold_bcs vdd=3.6: iclamp_max_ua=1.275, vdda_at_max_v=0.64968, vdda_end_v=3.6
-recovery ff_cold_bcs vdd=3.6: iclamp_after_10us_ua=0.0012086, iclamp_after_10us_stiff_ua=0.0010296, iclamp_after_10us_inductive_ua=0.0012086, worse_release_inductive=1, stress_iclamp_peak_a=0.21711, stress_peak_v=4.8789, powered_peak_v=5.8991, powered_iclamp_peak_a=1.3053, powered_turn_on_ns=1.2875, switch_on_release_us=5.3711
+recovery ff_cold_bcs vdd=3.6: iclamp_after_10us_ua=0.0012086, iclamp_after_10us_stiff_ua=0.0010296, iclamp_after_10us_inductive_ua=0.0012086, worse_release_inductive=1, stress_iclamp_peak_a=0.21711, stress_peak_v=4.8789, powered_peak_v=5.8991, powered_iclamp_peak_a=1.3053, powered_turn_on_ns=1.2875, switch_on_iclamp_a=1.2628, switch_on_release_us=5.3711
 standby ff_cold_bcs vdd=3.3: idd_ua=0.00060512, vdda_v=3.3
-hbm_vdda_gndd ff_cold_bcs: ls_vox_max_v=5.7128, ls_vox_out_v=5.7128, ls_vox_outb_v=5.529, vdda_minus_gndd_max_v=5.9122, out_latch_v=1.6053, outb_latch_v=2.0367, iclamp_peak_a=1.2884
-glink ff_cold_bcs: ileak_ua=1.093e-05, ileak_pos_ua=1.093e-05, ileak_neg_ua=1.0925e-05, vlink_pos_v=4.0719, vlink_neg_v=4.0719
-scheme ff_cold_bcs: works=1, iclamp_at_stress_peak_a=1.2841, stress_peak_v=2.362, ramp_iclamp_max_ua=1.2742, ramp_end_v=3.6
+hbm_vdda_gndd ff_cold_bcs: ls_vox_max_v=5.9552, ls_vox_out_v=5.9552, ls_vox_outb_v=5.7812, vdda_minus_gndd_max_v=6.1904, out_latch_v=1.5818, outb_latch_v=2.0088, iclamp_peak_a=1.2883
+glink ff_cold_bcs: ileak_ua=1.374e-05, ileak_pos_ua=1.374e-05, ileak_neg_ua=1.3739e-05, vlink_pos_v=4.3326, vlink_neg_v=4.3326
+scheme ff_cold_bcs: works=1, vdda_works=1, vdda_iclamp_at_stress_peak_a=1.2841, vdda_stress_peak_v=2.3621, vdda_ramp_iclamp_max_ua=1.2666, vdda_ramp_end_v=3.6, vddd_works=1, vddd_iclamp_at_stress_peak_a=1.2873, vddd_stress_peak_v=2.066, vddd_ramp_iclamp_max_ua=0.30432, vddd_ramp_end_v=1.32
 loop ff_cold_bcs itail=0.03: phase_margin_deg=58.102, worst_vdet_v=0.6, worst_rail_v=1.1669, unity_gain_hz=1.8118e+08, dc_loop_gain_db=43.564, gate_loop_points=8, phase_margin_at_500mv_deg=58.436, phase_margin_at_600mv_deg=58.102, phase_margin_at_800mv_deg=61.271, phase_margin_at_1000mv_deg=64.968, phase_margin_at_1300mv_deg=66.427, phase_margin_at_1600mv_deg=68.394, phase_margin_at_2000mv_deg=96.271, phase_margin_at_2400mv_deg=102.87
 loop ff_cold_bcs itail=0.3: phase_margin_deg=45.989, worst_vdet_v=2.4, worst_rail_v=3.1768, unity_gain_hz=1.0192e+09, dc_loop_gain_db=54.608, gate_loop_points=11, phase_margin_at_500mv_deg=57.304, phase_margin_at_600mv_deg=59.638, phase_margin_at_800mv_deg=72.689, phase_margin_at_1000mv_deg=72.829, phase_margin_at_1300mv_deg=66.763, phase_margin_at_1600mv_deg=51.218, phase_margin_at_2000mv_deg=46.116, phase_margin_at_2400mv_deg=45.989, phase_margin_at_2800mv_deg=47.835, phase_margin_at_3200mv_deg=51.544, phase_margin_at_3600mv_deg=56.96
 ls_switch ff_cold_bcs: works=1, delay_rise_ns=1.5668, delay_fall_ns=0.2614
+hbm_vddd_gndd ff_cold_bcs: thin_oxide_max_v=1.5713, thick_oxide_max_v=1.5722, iclamp_at_peak_a=1.2873, peak_v=2.066, rail_peak_v=1.5741, turn_on_ns=0.58934, rail_at_turn_on_v=1.0762, negative_peak_v=-1.4902, negative_idiode_a=-1.1787, negative_iclamp_a=-0.11004, negative_thin_oxide_max_v=0.99776, negative_thick_oxide_max_v=0.79312
+ramp_vddd ff_cold_bcs vddd=1.32: iclamp_max_ua=0.30435, vddd_at_max_v=0.26408, vddd_end_v=1.32
+recovery_vddd ff_cold_bcs vddd=1.32: iclamp_after_10us_ua=0.023466, iclamp_after_10us_stiff_ua=0.023389, iclamp_after_10us_inductive_ua=0.023466, worse_release_inductive=1, stress_iclamp_peak_a=0.54579, stress_peak_v=2.091, powered_peak_v=2.412, powered_iclamp_peak_a=1.2845, powered_turn_on_ns=0.52601, switch_on_iclamp_a=0.23718, switch_on_release_us=2.4181, switch_on_thin_oxide_v=1.5863, powered_thin_oxide_v=2.1282
+standby_vddd ff_cold_bcs vddd=1.2: idd_ua=0.014285, vddd_v=1.2
+standby_vddd ff_cold_bcs vddd=1.32: idd_ua=0.023405, vddd_v=1.32
+loop_vddd ff_cold_bcs itail=0.03: phase_margin_deg=58.771, worst_vdet_v=0.3, worst_rail_v=0.7305, unity_gain_hz=9.0588e+08, dc_loop_gain_db=22.022, gate_loop_points=11, phase_margin_at_200mv_deg=58.787, phase_margin_at_300mv_deg=58.771, phase_margin_at_400mv_deg=80.237, phase_margin_at_500mv_deg=82.898, phase_margin_at_600mv_deg=82.208, phase_margin_at_700mv_deg=84.731, phase_margin_at_800mv_deg=80.826, phase_margin_at_900mv_deg=75.935, phase_margin_at_1000mv_deg=71.612, phase_margin_at_1100mv_deg=68.658, phase_margin_at_1200mv_deg=68.789
+loop_vddd ff_cold_bcs itail=0.3: phase_margin_deg=60.803, worst_vdet_v=0.5, worst_rail_v=1.0395, unity_gain_hz=2.1744e+09, dc_loop_gain_db=18.562, gate_loop_points=12, phase_margin_at_200mv_deg=60.816, phase_margin_at_300mv_deg=60.811, phase_margin_at_400mv_deg=60.806, phase_margin_at_500mv_deg=60.803, phase_margin_at_600mv_deg=72.113, phase_margin_at_700mv_deg=91.447, phase_margin_at_800mv_deg=93.616, phase_margin_at_900mv_deg=88.972, phase_margin_at_1000mv_deg=83.937, phase_margin_at_1100mv_deg=79.577, phase_margin_at_1200mv_deg=75.865, phase_margin_at_1320mv_deg=71.883
 ratio ff_cold_bcs: det_switch=2.8071, ratio=0.77976
+ratio_vddd ff_cold_bcs: det_switch=0.80055, ratio=0.60648
 ```
 
 ff_hot_bcs:
@@ -102,15 +148,23 @@ ff_hot_bcs:
 ```
 hbm_vdda_gnda ff_hot_bcs: peak_v=3.1942, stress_peak_a=1.2878, iclamp_at_peak_a=1.2824, rail_after_500ns_v=0.84443, turn_on_ns=1.2256, released=1, release_us=1.5203, iclamp_at_release_ma=0.11215
 ramp ff_hot_bcs vdd=3.6: iclamp_max_ua=2.4567, vdda_at_max_v=0.36729, vdda_end_v=3.6
-recovery ff_hot_bcs vdd=3.6: iclamp_after_10us_ua=0.71215, iclamp_after_10us_stiff_ua=0.71179, iclamp_after_10us_inductive_ua=0.71215, worse_release_inductive=1, stress_iclamp_peak_a=0.77916, stress_peak_v=4.8517, powered_peak_v=6.0984, powered_iclamp_peak_a=1.3004, powered_turn_on_ns=1.3342, switch_on_release_us=5.5224
+recovery ff_hot_bcs vdd=3.6: iclamp_after_10us_ua=0.71215, iclamp_after_10us_stiff_ua=0.71179, iclamp_after_10us_inductive_ua=0.71215, worse_release_inductive=1, stress_iclamp_peak_a=0.77916, stress_peak_v=4.8517, powered_peak_v=6.0984, powered_iclamp_peak_a=1.3004, powered_turn_on_ns=1.3342, switch_on_iclamp_a=0.95678, switch_on_release_us=5.5224
 standby ff_hot_bcs vdd=3.3: idd_ua=0.63001, vdda_v=3.3
-hbm_vdda_gndd ff_hot_bcs: ls_vox_max_v=5.7884, ls_vox_out_v=5.7884, ls_vox_outb_v=5.7498, vdda_minus_gndd_max_v=6.0412, out_latch_v=1.2713, outb_latch_v=1.3288, iclamp_peak_a=1.2882
-glink ff_hot_bcs: ileak_ua=1.7983, ileak_pos_ua=1.7983, ileak_neg_ua=1.7983, vlink_pos_v=3.7483, vlink_neg_v=3.7483
-scheme ff_hot_bcs: works=1, iclamp_at_stress_peak_a=1.2824, stress_peak_v=3.1943, ramp_iclamp_max_ua=2.456, ramp_end_v=3.6
+hbm_vdda_gndd ff_hot_bcs: ls_vox_max_v=6.0885, ls_vox_out_v=6.0885, ls_vox_outb_v=6.0583, vdda_minus_gndd_max_v=6.3816, out_latch_v=1.2681, outb_latch_v=1.3208, iclamp_peak_a=1.288
+glink ff_hot_bcs: ileak_ua=1.7983, ileak_pos_ua=1.7983, ileak_neg_ua=1.7983, vlink_pos_v=4.0679, vlink_neg_v=4.0679
+scheme ff_hot_bcs: works=1, vdda_works=1, vdda_iclamp_at_stress_peak_a=1.2824, vdda_stress_peak_v=3.1942, vdda_ramp_iclamp_max_ua=2.4573, vdda_ramp_end_v=3.6, vddd_works=1, vddd_iclamp_at_stress_peak_a=1.2864, vddd_stress_peak_v=2.7882, vddd_ramp_iclamp_max_ua=5.1665, vddd_ramp_end_v=1.32
 loop ff_hot_bcs itail=0.03: phase_margin_deg=60.973, worst_vdet_v=0.5, worst_rail_v=0.89745, unity_gain_hz=1.4741e+08, dc_loop_gain_db=38.419, gate_loop_points=10, phase_margin_at_500mv_deg=60.973, phase_margin_at_600mv_deg=61.188, phase_margin_at_800mv_deg=65.913, phase_margin_at_1000mv_deg=67.553, phase_margin_at_1300mv_deg=68.514, phase_margin_at_1600mv_deg=72.076, phase_margin_at_2000mv_deg=97.204, phase_margin_at_2400mv_deg=93.916, phase_margin_at_2800mv_deg=109.31, phase_margin_at_3200mv_deg=152.78
 loop ff_hot_bcs itail=0.3: phase_margin_deg=50.193, worst_vdet_v=2.4, worst_rail_v=3.1108, unity_gain_hz=7.2623e+08, dc_loop_gain_db=54.607, gate_loop_points=11, phase_margin_at_500mv_deg=59.265, phase_margin_at_600mv_deg=59.267, phase_margin_at_800mv_deg=60.707, phase_margin_at_1000mv_deg=73.452, phase_margin_at_1300mv_deg=69.781, phase_margin_at_1600mv_deg=63.942, phase_margin_at_2000mv_deg=51.083, phase_margin_at_2400mv_deg=50.193, phase_margin_at_2800mv_deg=51.997, phase_margin_at_3200mv_deg=56.053, phase_margin_at_3600mv_deg=62.1
 ls_switch ff_hot_bcs: works=1, delay_rise_ns=2.2744, delay_fall_ns=0.29856
+hbm_vddd_gndd ff_hot_bcs: thin_oxide_max_v=1.9178, thick_oxide_max_v=1.919, iclamp_at_peak_a=1.2864, peak_v=2.7882, rail_peak_v=1.9214, turn_on_ns=0.57523, rail_at_turn_on_v=0.99556, negative_peak_v=-1.7286, negative_idiode_a=-1.2451, negative_iclamp_a=-0.043289, negative_thin_oxide_max_v=0.86085, negative_thick_oxide_max_v=0.57794
+ramp_vddd ff_hot_bcs vddd=1.32: iclamp_max_ua=5.1661, vddd_at_max_v=0.12283, vddd_end_v=1.32
+recovery_vddd ff_hot_bcs vddd=1.32: iclamp_after_10us_ua=3.8377, iclamp_after_10us_stiff_ua=3.8375, iclamp_after_10us_inductive_ua=3.8377, worse_release_inductive=1, stress_iclamp_peak_a=0.54841, stress_peak_v=2.069, powered_peak_v=2.7912, powered_iclamp_peak_a=1.2821, powered_turn_on_ns=0.51595, switch_on_iclamp_a=0.19304, switch_on_release_us=2.4272, switch_on_thin_oxide_v=1.5352, powered_thin_oxide_v=2.1054
+standby_vddd ff_hot_bcs vddd=1.2: idd_ua=3.4933, vddd_v=1.2
+standby_vddd ff_hot_bcs vddd=1.32: idd_ua=3.8375, vddd_v=1.32
+loop_vddd ff_hot_bcs itail=0.03: phase_margin_deg=60.518, worst_vdet_v=0.2, worst_rail_v=0.67442, unity_gain_hz=7.3025e+08, dc_loop_gain_db=22.749, gate_loop_points=12, phase_margin_at_200mv_deg=60.518, phase_margin_at_300mv_deg=60.52, phase_margin_at_400mv_deg=84.478, phase_margin_at_500mv_deg=88.429, phase_margin_at_600mv_deg=85.619, phase_margin_at_700mv_deg=81.265, phase_margin_at_800mv_deg=77.016, phase_margin_at_900mv_deg=73.676, phase_margin_at_1000mv_deg=71.865, phase_margin_at_1100mv_deg=73.047, phase_margin_at_1200mv_deg=82.896, phase_margin_at_1320mv_deg=142.07
+loop_vddd ff_hot_bcs itail=0.3: phase_margin_deg=61.17, worst_vdet_v=0.5, worst_rail_v=1.1244, unity_gain_hz=1.807e+09, dc_loop_gain_db=19.168, gate_loop_points=12, phase_margin_at_200mv_deg=61.178, phase_margin_at_300mv_deg=61.175, phase_margin_at_400mv_deg=61.172, phase_margin_at_500mv_deg=61.17, phase_margin_at_600mv_deg=61.18, phase_margin_at_700mv_deg=72.228, phase_margin_at_800mv_deg=82.284, phase_margin_at_900mv_deg=84.213, phase_margin_at_1000mv_deg=82.072, phase_margin_at_1100mv_deg=78.9, phase_margin_at_1200mv_deg=75.704, phase_margin_at_1320mv_deg=72.215
 ratio ff_hot_bcs: det_switch=2.8686, ratio=0.79684
+ratio_vddd ff_hot_bcs: det_switch=0.79747, ratio=0.60414
 ```
 
 sf_cold:
@@ -118,15 +172,23 @@ sf_cold:
 ```
 hbm_vdda_gnda sf_cold: peak_v=2.5714, stress_peak_a=1.2882, iclamp_at_peak_a=1.2826, rail_after_500ns_v=0.96114, turn_on_ns=1.277, released=1, release_us=1.3957, iclamp_at_release_ma=0.16774
 ramp sf_cold vdd=3.6: iclamp_max_ua=1.3227, vdda_at_max_v=0.78426, vdda_end_v=3.6
-recovery sf_cold vdd=3.6: iclamp_after_10us_ua=0.00090586, iclamp_after_10us_stiff_ua=0.00019965, iclamp_after_10us_inductive_ua=0.00090586, worse_release_inductive=1, stress_iclamp_peak_a=0.23138, stress_peak_v=4.8808, powered_peak_v=6.0462, powered_iclamp_peak_a=1.3033, powered_turn_on_ns=1.4126, switch_on_release_us=6.2584
+recovery sf_cold vdd=3.6: iclamp_after_10us_ua=0.00090586, iclamp_after_10us_stiff_ua=0.00019965, iclamp_after_10us_inductive_ua=0.00090586, worse_release_inductive=1, stress_iclamp_peak_a=0.23138, stress_peak_v=4.8808, powered_peak_v=6.0462, powered_iclamp_peak_a=1.3033, powered_turn_on_ns=1.4126, switch_on_iclamp_a=1.171, switch_on_release_us=6.2584
 standby sf_cold vdd=3.3: idd_ua=0.00037402, vdda_v=3.3
-hbm_vdda_gndd sf_cold: ls_vox_max_v=5.9664, ls_vox_out_v=5.9664, ls_vox_outb_v=5.7319, vdda_minus_gndd_max_v=6.1382, out_latch_v=1.6771, outb_latch_v=2.1321, iclamp_peak_a=1.2883
-glink sf_cold: ileak_ua=5.3766e-06, ileak_pos_ua=5.3766e-06, ileak_neg_ua=5.3647e-06, vlink_pos_v=4.0875, vlink_neg_v=4.0875
-scheme sf_cold: works=1, iclamp_at_stress_peak_a=1.2827, stress_peak_v=2.5716, ramp_iclamp_max_ua=1.2203, ramp_end_v=3.3
+hbm_vdda_gndd sf_cold: ls_vox_max_v=6.2151, ls_vox_out_v=6.2151, ls_vox_outb_v=5.9882, vdda_minus_gndd_max_v=6.4195, out_latch_v=1.6599, outb_latch_v=2.1079, iclamp_peak_a=1.288
+glink sf_cold: ileak_ua=6.657e-06, ileak_pos_ua=6.6568e-06, ileak_neg_ua=6.657e-06, vlink_pos_v=4.3523, vlink_neg_v=4.3523
+scheme sf_cold: works=1, vdda_works=1, vdda_iclamp_at_stress_peak_a=1.2827, vdda_stress_peak_v=2.5716, vdda_ramp_iclamp_max_ua=1.2197, vdda_ramp_end_v=3.3, vddd_works=1, vddd_iclamp_at_stress_peak_a=1.2869, vddd_stress_peak_v=2.2332, vddd_ramp_iclamp_max_ua=0.33509, vddd_ramp_end_v=1.2
 loop sf_cold itail=0.03: phase_margin_deg=53.666, worst_vdet_v=0.8, worst_rail_v=1.422, unity_gain_hz=2.0953e+08, dc_loop_gain_db=45.488, gate_loop_points=8, phase_margin_at_500mv_deg=56.352, phase_margin_at_600mv_deg=55.665, phase_margin_at_800mv_deg=53.666, phase_margin_at_1000mv_deg=61.679, phase_margin_at_1300mv_deg=66.225, phase_margin_at_1600mv_deg=68.07, phase_margin_at_2000mv_deg=75.538, phase_margin_at_2400mv_deg=85.4
 loop sf_cold itail=0.3: phase_margin_deg=47.101, worst_vdet_v=2.4, worst_rail_v=3.1824, unity_gain_hz=9.0187e+08, dc_loop_gain_db=58.86, gate_loop_points=11, phase_margin_at_500mv_deg=56.624, phase_margin_at_600mv_deg=56.623, phase_margin_at_800mv_deg=67.36, phase_margin_at_1000mv_deg=70.352, phase_margin_at_1300mv_deg=68.063, phase_margin_at_1600mv_deg=61.751, phase_margin_at_2000mv_deg=48.532, phase_margin_at_2400mv_deg=47.101, phase_margin_at_2800mv_deg=48.364, phase_margin_at_3200mv_deg=50.634, phase_margin_at_3600mv_deg=53.843
 ls_switch sf_cold: works=1, delay_rise_ns=1.9896, delay_fall_ns=0.41057
+hbm_vddd_gndd sf_cold: thin_oxide_max_v=1.7381, thick_oxide_max_v=1.7391, iclamp_at_peak_a=1.2869, peak_v=2.233, rail_peak_v=1.7411, turn_on_ns=0.64612, rail_at_turn_on_v=1.176, negative_peak_v=-1.4958, negative_idiode_a=-1.2319, negative_iclamp_a=-0.056744, negative_thin_oxide_max_v=1.0033, negative_thick_oxide_max_v=0.83092
+ramp_vddd sf_cold vddd=1.32: iclamp_max_ua=0.36863, vddd_at_max_v=0.33389, vddd_end_v=1.32
+recovery_vddd sf_cold vddd=1.32: iclamp_after_10us_ua=0.0042019, iclamp_after_10us_stiff_ua=0.0039928, iclamp_after_10us_inductive_ua=0.0042019, worse_release_inductive=1, stress_iclamp_peak_a=0.54199, stress_peak_v=2.0841, powered_peak_v=2.4342, powered_iclamp_peak_a=1.2847, powered_turn_on_ns=0.56935, switch_on_iclamp_a=0.18867, switch_on_release_us=2.7723, switch_on_thin_oxide_v=1.5412, powered_thin_oxide_v=2.1924
+standby_vddd sf_cold vddd=1.2: idd_ua=0.0026297, vddd_v=1.2
+standby_vddd sf_cold vddd=1.32: idd_ua=0.0041056, vddd_v=1.32
+loop_vddd sf_cold itail=0.03: phase_margin_deg=58.994, worst_vdet_v=0.4, worst_rail_v=0.83219, unity_gain_hz=9.4001e+08, dc_loop_gain_db=20.999, gate_loop_points=12, phase_margin_at_200mv_deg=59.019, phase_margin_at_300mv_deg=59.005, phase_margin_at_400mv_deg=58.994, phase_margin_at_500mv_deg=79.101, phase_margin_at_600mv_deg=81.125, phase_margin_at_700mv_deg=81.855, phase_margin_at_800mv_deg=82.685, phase_margin_at_900mv_deg=78.633, phase_margin_at_1000mv_deg=73.896, phase_margin_at_1100mv_deg=69.624, phase_margin_at_1200mv_deg=66.286, phase_margin_at_1320mv_deg=64.96
+loop_vddd sf_cold itail=0.3: phase_margin_deg=59.232, worst_vdet_v=0.6, worst_rail_v=1.1552, unity_gain_hz=2.1316e+09, dc_loop_gain_db=17.988, gate_loop_points=12, phase_margin_at_200mv_deg=59.249, phase_margin_at_300mv_deg=59.245, phase_margin_at_400mv_deg=59.24, phase_margin_at_500mv_deg=59.236, phase_margin_at_600mv_deg=59.232, phase_margin_at_700mv_deg=66.645, phase_margin_at_800mv_deg=87.882, phase_margin_at_900mv_deg=91.272, phase_margin_at_1000mv_deg=87.378, phase_margin_at_1100mv_deg=82.571, phase_margin_at_1200mv_deg=78.107, phase_margin_at_1320mv_deg=73.744
 ratio sf_cold: det_switch=2.519, ratio=0.76335
+ratio_vddd sf_cold: det_switch=0.70898, ratio=0.59082
 ```
 
 sf_hot:
@@ -134,15 +196,23 @@ sf_hot:
 ```
 hbm_vdda_gnda sf_hot: peak_v=3.4063, stress_peak_a=1.2877, iclamp_at_peak_a=1.2809, rail_after_500ns_v=0.94597, turn_on_ns=1.3356, released=1, release_us=1.4835, iclamp_at_release_ma=0.11762
 ramp sf_hot vdd=3.6: iclamp_max_ua=1.9743, vdda_at_max_v=0.48006, vdda_end_v=3.6
-recovery sf_hot vdd=3.6: iclamp_after_10us_ua=0.12704, iclamp_after_10us_stiff_ua=0.12568, iclamp_after_10us_inductive_ua=0.12704, worse_release_inductive=1, stress_iclamp_peak_a=1.1142, stress_peak_v=4.8629, powered_peak_v=6.2637, powered_iclamp_peak_a=1.2983, powered_turn_on_ns=1.4507, switch_on_release_us=6.5154
+recovery sf_hot vdd=3.6: iclamp_after_10us_ua=0.12704, iclamp_after_10us_stiff_ua=0.12568, iclamp_after_10us_inductive_ua=0.12704, worse_release_inductive=1, stress_iclamp_peak_a=1.1142, stress_peak_v=4.8629, powered_peak_v=6.2637, powered_iclamp_peak_a=1.2983, powered_turn_on_ns=1.4507, switch_on_iclamp_a=0.89239, switch_on_release_us=6.5154
 standby sf_hot vdd=3.3: idd_ua=0.11341, vdda_v=3.3
-hbm_vdda_gndd sf_hot: ls_vox_max_v=6.0178, ls_vox_out_v=6.0178, ls_vox_outb_v=5.9398, vdda_minus_gndd_max_v=6.2646, out_latch_v=1.3262, outb_latch_v=1.4323, iclamp_peak_a=1.288
-glink sf_hot: ileak_ua=1.2625, ileak_pos_ua=1.2625, ileak_neg_ua=1.2625, vlink_pos_v=3.7582, vlink_neg_v=3.7582
-scheme sf_hot: works=1, iclamp_at_stress_peak_a=1.281, stress_peak_v=3.4049, ramp_iclamp_max_ua=1.8734, ramp_end_v=3.3
+hbm_vdda_gndd sf_hot: ls_vox_max_v=6.3217, ls_vox_out_v=6.3217, ls_vox_outb_v=6.2507, vdda_minus_gndd_max_v=6.6059, out_latch_v=1.3307, outb_latch_v=1.4323, iclamp_peak_a=1.2877
+glink sf_hot: ileak_ua=1.2316, ileak_pos_ua=1.2316, ileak_neg_ua=1.2316, vlink_pos_v=4.0808, vlink_neg_v=4.0808
+scheme sf_hot: works=1, vdda_works=1, vdda_iclamp_at_stress_peak_a=1.2809, vdda_stress_peak_v=3.4051, vdda_ramp_iclamp_max_ua=1.8734, vdda_ramp_end_v=3.3, vddd_works=1, vddd_iclamp_at_stress_peak_a=1.2859, vddd_stress_peak_v=2.9621, vddd_ramp_iclamp_max_ua=2.4837, vddd_ramp_end_v=1.2
 loop sf_hot itail=0.03: phase_margin_deg=57.777, worst_vdet_v=0.6, worst_rail_v=1.0177, unity_gain_hz=1.4776e+08, dc_loop_gain_db=39.328, gate_loop_points=10, phase_margin_at_500mv_deg=58.727, phase_margin_at_600mv_deg=57.777, phase_margin_at_800mv_deg=60.483, phase_margin_at_1000mv_deg=65.393, phase_margin_at_1300mv_deg=68.233, phase_margin_at_1600mv_deg=70.286, phase_margin_at_2000mv_deg=80.659, phase_margin_at_2400mv_deg=99.997, phase_margin_at_2800mv_deg=98.173, phase_margin_at_3200mv_deg=124.22
 loop sf_hot itail=0.3: phase_margin_deg=51.408, worst_vdet_v=2.4, worst_rail_v=3.1026, unity_gain_hz=6.4555e+08, dc_loop_gain_db=58.553, gate_loop_points=11, phase_margin_at_500mv_deg=59.035, phase_margin_at_600mv_deg=59.033, phase_margin_at_800mv_deg=59.049, phase_margin_at_1000mv_deg=66.158, phase_margin_at_1300mv_deg=70.696, phase_margin_at_1600mv_deg=66.293, phase_margin_at_2000mv_deg=58.109, phase_margin_at_2400mv_deg=51.408, phase_margin_at_2800mv_deg=52.594, phase_margin_at_3200mv_deg=55.707, phase_margin_at_3600mv_deg=60.299
 ls_switch sf_hot: works=1, delay_rise_ns=2.8491, delay_fall_ns=0.45047
+hbm_vddd_gndd sf_hot: thin_oxide_max_v=2.0919, thick_oxide_max_v=2.0936, iclamp_at_peak_a=1.2859, peak_v=2.9622, rail_peak_v=2.0954, turn_on_ns=0.6355, rail_at_turn_on_v=1.1115, negative_peak_v=-1.7321, negative_idiode_a=-1.266, negative_iclamp_a=-0.02249, negative_thin_oxide_max_v=0.86428, negative_thick_oxide_max_v=0.60141
+ramp_vddd sf_hot vddd=1.32: iclamp_max_ua=2.6484, vddd_at_max_v=0.15566, vddd_end_v=1.32
+recovery_vddd sf_hot vddd=1.32: iclamp_after_10us_ua=1.319, iclamp_after_10us_stiff_ua=1.3184, iclamp_after_10us_inductive_ua=1.319, worse_release_inductive=1, stress_iclamp_peak_a=0.53161, stress_peak_v=2.0858, powered_peak_v=2.9569, powered_iclamp_peak_a=1.2811, powered_turn_on_ns=0.56747, switch_on_iclamp_a=0.15707, switch_on_release_us=2.7991, switch_on_thin_oxide_v=1.4977, powered_thin_oxide_v=2.185
+standby_vddd sf_hot vddd=1.2: idd_ua=1.2045, vddd_v=1.2
+standby_vddd sf_hot vddd=1.32: idd_ua=1.3185, vddd_v=1.32
+loop_vddd sf_hot itail=0.03: phase_margin_deg=61.032, worst_vdet_v=0.3, worst_rail_v=0.77852, unity_gain_hz=7.4112e+08, dc_loop_gain_db=22.13, gate_loop_points=12, phase_margin_at_200mv_deg=61.042, phase_margin_at_300mv_deg=61.032, phase_margin_at_400mv_deg=61.185, phase_margin_at_500mv_deg=84.158, phase_margin_at_600mv_deg=87.164, phase_margin_at_700mv_deg=84.145, phase_margin_at_800mv_deg=79.719, phase_margin_at_900mv_deg=75.358, phase_margin_at_1000mv_deg=71.706, phase_margin_at_1100mv_deg=69.126, phase_margin_at_1200mv_deg=68.044, phase_margin_at_1320mv_deg=71.19
+loop_vddd sf_hot itail=0.3: phase_margin_deg=60.114, worst_vdet_v=0.6, worst_rail_v=1.2431, unity_gain_hz=1.7489e+09, dc_loop_gain_db=19.01, gate_loop_points=12, phase_margin_at_200mv_deg=60.125, phase_margin_at_300mv_deg=60.122, phase_margin_at_400mv_deg=60.119, phase_margin_at_500mv_deg=60.116, phase_margin_at_600mv_deg=60.114, phase_margin_at_700mv_deg=60.115, phase_margin_at_800mv_deg=68.527, phase_margin_at_900mv_deg=79.207, phase_margin_at_1000mv_deg=82.242, phase_margin_at_1100mv_deg=80.675, phase_margin_at_1200mv_deg=77.843, phase_margin_at_1320mv_deg=74.378
 ratio sf_hot: det_switch=2.5975, ratio=0.78711
+ratio_vddd sf_hot: det_switch=0.72047, ratio=0.60039
 ```
 
 fs_cold:
@@ -150,15 +220,23 @@ fs_cold:
 ```
 hbm_vdda_gnda fs_cold: peak_v=2.4392, stress_peak_a=1.2883, iclamp_at_peak_a=1.2834, rail_after_500ns_v=0.91763, turn_on_ns=1.2706, released=1, release_us=1.3647, iclamp_at_release_ma=0.18783
 ramp fs_cold vdd=3.6: iclamp_max_ua=1.363, vdda_at_max_v=0.7286, vdda_end_v=3.6
-recovery fs_cold vdd=3.6: iclamp_after_10us_ua=0.00084418, iclamp_after_10us_stiff_ua=7.3159e-06, iclamp_after_10us_inductive_ua=0.00084418, worse_release_inductive=1, stress_iclamp_peak_a=0.031504, stress_peak_v=4.8824, powered_peak_v=6.0918, powered_iclamp_peak_a=1.3049, powered_turn_on_ns=1.4278, switch_on_release_us=5.9939
+recovery fs_cold vdd=3.6: iclamp_after_10us_ua=0.00084418, iclamp_after_10us_stiff_ua=7.3159e-06, iclamp_after_10us_inductive_ua=0.00084418, worse_release_inductive=1, stress_iclamp_peak_a=0.031504, stress_peak_v=4.8824, powered_peak_v=6.0918, powered_iclamp_peak_a=1.3049, powered_turn_on_ns=1.4278, switch_on_iclamp_a=1.2287, switch_on_release_us=5.9939
 standby fs_cold vdd=3.3: idd_ua=0.00028431, vdda_v=3.3
-hbm_vdda_gndd fs_cold: ls_vox_max_v=5.7805, ls_vox_out_v=5.7805, ls_vox_outb_v=5.527, vdda_minus_gndd_max_v=6.0358, out_latch_v=1.7666, outb_latch_v=2.281, iclamp_peak_a=1.2889
-glink fs_cold: ileak_ua=1.3344e-06, ileak_pos_ua=1.3344e-06, ileak_neg_ua=1.3319e-06, vlink_pos_v=4.118, vlink_neg_v=4.118
-scheme fs_cold: works=1, iclamp_at_stress_peak_a=1.2834, stress_peak_v=2.4386, ramp_iclamp_max_ua=1.249, ramp_end_v=3.3
+hbm_vdda_gndd fs_cold: ls_vox_max_v=6.0282, ls_vox_out_v=6.0282, ls_vox_outb_v=5.7902, vdda_minus_gndd_max_v=6.3256, out_latch_v=1.751, outb_latch_v=2.26, iclamp_peak_a=1.2888
+glink fs_cold: ileak_ua=1.6105e-06, ileak_pos_ua=1.6076e-06, ileak_neg_ua=1.6105e-06, vlink_pos_v=4.391, vlink_neg_v=4.391
+scheme fs_cold: works=1, vdda_works=1, vdda_iclamp_at_stress_peak_a=1.2834, vdda_stress_peak_v=2.4386, vdda_ramp_iclamp_max_ua=1.2532, vdda_ramp_end_v=3.3, vddd_works=1, vddd_iclamp_at_stress_peak_a=1.2871, vddd_stress_peak_v=2.1242, vddd_ramp_iclamp_max_ua=0.33685, vddd_ramp_end_v=1.2
 loop fs_cold itail=0.03: phase_margin_deg=56.967, worst_vdet_v=0.6, worst_rail_v=1.2478, unity_gain_hz=1.6904e+08, dc_loop_gain_db=44.534, gate_loop_points=8, phase_margin_at_500mv_deg=57.061, phase_margin_at_600mv_deg=56.967, phase_margin_at_800mv_deg=58.653, phase_margin_at_1000mv_deg=64.242, phase_margin_at_1300mv_deg=66.831, phase_margin_at_1600mv_deg=68.407, phase_margin_at_2000mv_deg=85.088, phase_margin_at_2400mv_deg=91.831
 loop fs_cold itail=0.3: phase_margin_deg=48.16, worst_vdet_v=2, worst_rail_v=2.8349, unity_gain_hz=7.9691e+08, dc_loop_gain_db=62.656, gate_loop_points=11, phase_margin_at_500mv_deg=56.899, phase_margin_at_600mv_deg=63.338, phase_margin_at_800mv_deg=70.523, phase_margin_at_1000mv_deg=72.375, phase_margin_at_1300mv_deg=67.945, phase_margin_at_1600mv_deg=52.929, phase_margin_at_2000mv_deg=48.16, phase_margin_at_2400mv_deg=48.19, phase_margin_at_2800mv_deg=49.839, phase_margin_at_3200mv_deg=52.914, phase_margin_at_3600mv_deg=57.331
 ls_switch fs_cold: works=1, delay_rise_ns=2.0925, delay_fall_ns=0.42019
+hbm_vddd_gndd fs_cold: thin_oxide_max_v=1.6296, thick_oxide_max_v=1.6302, iclamp_at_peak_a=1.2871, peak_v=2.1242, rail_peak_v=1.6324, turn_on_ns=0.64599, rail_at_turn_on_v=1.1785, negative_peak_v=-1.4929, negative_idiode_a=-1.2045, negative_iclamp_a=-0.084248, negative_thin_oxide_max_v=1.0005, negative_thick_oxide_max_v=0.8552
+ramp_vddd fs_cold vddd=1.32: iclamp_max_ua=0.37019, vddd_at_max_v=0.38537, vddd_end_v=1.32
+recovery_vddd fs_cold vddd=1.32: iclamp_after_10us_ua=0.010247, iclamp_after_10us_stiff_ua=0.010048, iclamp_after_10us_inductive_ua=0.010247, worse_release_inductive=1, stress_iclamp_peak_a=0.49006, stress_peak_v=2.1282, powered_peak_v=2.483, powered_iclamp_peak_a=1.2842, powered_turn_on_ns=0.58803, switch_on_iclamp_a=0.21762, switch_on_release_us=2.653, switch_on_thin_oxide_v=1.5645, powered_thin_oxide_v=2.2551
+standby_vddd fs_cold vddd=1.2: idd_ua=0.0057338, vddd_v=1.2
+standby_vddd fs_cold vddd=1.32: idd_ua=0.010161, vddd_v=1.32
+loop_vddd fs_cold itail=0.03: phase_margin_deg=58.66, worst_vdet_v=0.3, worst_rail_v=0.7712, unity_gain_hz=7.5312e+08, dc_loop_gain_db=22.833, gate_loop_points=12, phase_margin_at_200mv_deg=58.679, phase_margin_at_300mv_deg=58.66, phase_margin_at_400mv_deg=76.697, phase_margin_at_500mv_deg=85.015, phase_margin_at_600mv_deg=80.994, phase_margin_at_700mv_deg=83.492, phase_margin_at_800mv_deg=81.895, phase_margin_at_900mv_deg=77.256, phase_margin_at_1000mv_deg=72.635, phase_margin_at_1100mv_deg=68.833, phase_margin_at_1200mv_deg=66.292, phase_margin_at_1320mv_deg=67.065
+loop_vddd fs_cold itail=0.3: phase_margin_deg=61.174, worst_vdet_v=0.5, worst_rail_v=1.0849, unity_gain_hz=1.8488e+09, dc_loop_gain_db=18.911, gate_loop_points=12, phase_margin_at_200mv_deg=61.19, phase_margin_at_300mv_deg=61.185, phase_margin_at_400mv_deg=61.179, phase_margin_at_500mv_deg=61.174, phase_margin_at_600mv_deg=75.266, phase_margin_at_700mv_deg=90.581, phase_margin_at_800mv_deg=95.511, phase_margin_at_900mv_deg=91.531, phase_margin_at_1000mv_deg=86.316, phase_margin_at_1100mv_deg=81.756, phase_margin_at_1200mv_deg=77.966, phase_margin_at_1320mv_deg=73.923
 ratio fs_cold: det_switch=2.4459, ratio=0.74118
+ratio_vddd fs_cold: det_switch=0.6604, ratio=0.55034
 ```
 
 fs_hot:
@@ -166,13 +244,21 @@ fs_hot:
 ```
 hbm_vdda_gnda fs_hot: peak_v=3.2679, stress_peak_a=1.2878, iclamp_at_peak_a=1.2815, rail_after_500ns_v=0.89359, turn_on_ns=1.3411, released=1, release_us=1.3969, iclamp_at_release_ma=0.15756
 ramp fs_hot vdd=3.6: iclamp_max_ua=1.1718, vdda_at_max_v=0.41526, vdda_end_v=3.6
-recovery fs_hot vdd=3.6: iclamp_after_10us_ua=0.32492, iclamp_after_10us_stiff_ua=0.32338, iclamp_after_10us_inductive_ua=0.32492, worse_release_inductive=1, stress_iclamp_peak_a=0.30566, stress_peak_v=4.8764, powered_peak_v=6.3055, powered_iclamp_peak_a=1.2996, powered_turn_on_ns=1.4581, switch_on_release_us=6.1802
+recovery fs_hot vdd=3.6: iclamp_after_10us_ua=0.32492, iclamp_after_10us_stiff_ua=0.32338, iclamp_after_10us_inductive_ua=0.32492, worse_release_inductive=1, stress_iclamp_peak_a=0.30566, stress_peak_v=4.8764, powered_peak_v=6.3055, powered_iclamp_peak_a=1.2996, powered_turn_on_ns=1.4581, switch_on_iclamp_a=0.93435, switch_on_release_us=6.1802
 standby fs_hot vdd=3.3: idd_ua=0.28586, vdda_v=3.3
-hbm_vdda_gndd fs_hot: ls_vox_max_v=5.8311, ls_vox_out_v=5.8311, ls_vox_outb_v=5.7191, vdda_minus_gndd_max_v=6.1444, out_latch_v=1.3356, outb_latch_v=1.5032, iclamp_peak_a=1.2885
-glink fs_hot: ileak_ua=0.65567, ileak_pos_ua=0.65567, ileak_neg_ua=0.65567, vlink_pos_v=3.7771, vlink_neg_v=3.7771
-scheme fs_hot: works=1, iclamp_at_stress_peak_a=1.2815, stress_peak_v=3.2674, ramp_iclamp_max_ua=1.086, ramp_end_v=3.3
+hbm_vdda_gndd fs_hot: ls_vox_max_v=6.1362, ls_vox_out_v=6.1362, ls_vox_outb_v=6.0347, vdda_minus_gndd_max_v=6.4927, out_latch_v=1.3605, outb_latch_v=1.5232, iclamp_peak_a=1.2886
+glink fs_hot: ileak_ua=0.59713, ileak_pos_ua=0.59713, ileak_neg_ua=0.59713, vlink_pos_v=4.1055, vlink_neg_v=4.1055
+scheme fs_hot: works=1, vdda_works=1, vdda_iclamp_at_stress_peak_a=1.2815, vdda_stress_peak_v=3.2678, vdda_ramp_iclamp_max_ua=1.0859, vdda_ramp_end_v=3.3, vddd_works=1, vddd_iclamp_at_stress_peak_a=1.2861, vddd_stress_peak_v=2.847, vddd_ramp_iclamp_max_ua=0.82791, vddd_ramp_end_v=1.2
 loop fs_hot itail=0.03: phase_margin_deg=59.041, worst_vdet_v=0.6, worst_rail_v=1.1139, unity_gain_hz=1.434e+08, dc_loop_gain_db=43.403, gate_loop_points=10, phase_margin_at_500mv_deg=59.857, phase_margin_at_600mv_deg=59.041, phase_margin_at_800mv_deg=64.144, phase_margin_at_1000mv_deg=66.975, phase_margin_at_1300mv_deg=68.663, phase_margin_at_1600mv_deg=71.25, phase_margin_at_2000mv_deg=89.371, phase_margin_at_2400mv_deg=96.045, phase_margin_at_2800mv_deg=105.57, phase_margin_at_3200mv_deg=132.94
 loop fs_hot itail=0.3: phase_margin_deg=52.169, worst_vdet_v=2.4, worst_rail_v=3.1749, unity_gain_hz=6.3554e+08, dc_loop_gain_db=57.594, gate_loop_points=11, phase_margin_at_500mv_deg=58.848, phase_margin_at_600mv_deg=58.85, phase_margin_at_800mv_deg=62.48, phase_margin_at_1000mv_deg=73.756, phase_margin_at_1300mv_deg=70.457, phase_margin_at_1600mv_deg=65.335, phase_margin_at_2000mv_deg=52.85, phase_margin_at_2400mv_deg=52.169, phase_margin_at_2800mv_deg=53.997, phase_margin_at_3200mv_deg=57.774, phase_margin_at_3600mv_deg=63.241
 ls_switch fs_hot: works=1, delay_rise_ns=3.0121, delay_fall_ns=0.45671
+hbm_vddd_gndd fs_hot: thin_oxide_max_v=1.9766, thick_oxide_max_v=1.9779, iclamp_at_peak_a=1.2861, peak_v=2.8469, rail_peak_v=1.98, turn_on_ns=0.63794, rail_at_turn_on_v=1.1159, negative_peak_v=-1.7299, negative_idiode_a=-1.2529, negative_iclamp_a=-0.035529, negative_thin_oxide_max_v=0.86216, negative_thick_oxide_max_v=0.62214
+ramp_vddd fs_hot vddd=1.32: iclamp_max_ua=0.90552, vddd_at_max_v=1.32, vddd_end_v=1.32
+recovery_vddd fs_hot vddd=1.32: iclamp_after_10us_ua=0.66623, iclamp_after_10us_stiff_ua=0.66576, iclamp_after_10us_inductive_ua=0.66623, worse_release_inductive=1, stress_iclamp_peak_a=0.49037, stress_peak_v=2.1334, powered_peak_v=2.8718, powered_iclamp_peak_a=1.282, powered_turn_on_ns=0.59402, switch_on_iclamp_a=0.17862, switch_on_release_us=2.6416, switch_on_thin_oxide_v=1.5163, powered_thin_oxide_v=2.2673
+standby_vddd fs_hot vddd=1.2: idd_ua=0.60978, vddd_v=1.2
+standby_vddd fs_hot vddd=1.32: idd_ua=0.6659, vddd_v=1.32
+loop_vddd fs_hot itail=0.03: phase_margin_deg=60.034, worst_vdet_v=0.3, worst_rail_v=0.71564, unity_gain_hz=6.0807e+08, dc_loop_gain_db=23.655, gate_loop_points=12, phase_margin_at_200mv_deg=60.038, phase_margin_at_300mv_deg=60.034, phase_margin_at_400mv_deg=86.97, phase_margin_at_500mv_deg=89.372, phase_margin_at_600mv_deg=87.173, phase_margin_at_700mv_deg=83.107, phase_margin_at_800mv_deg=78.709, phase_margin_at_900mv_deg=74.807, phase_margin_at_1000mv_deg=71.766, phase_margin_at_1100mv_deg=69.936, phase_margin_at_1200mv_deg=70.137, phase_margin_at_1320mv_deg=77.285
+loop_vddd fs_hot itail=0.3: phase_margin_deg=61.346, worst_vdet_v=0.6, worst_rail_v=1.1708, unity_gain_hz=1.5355e+09, dc_loop_gain_db=19.664, gate_loop_points=12, phase_margin_at_200mv_deg=61.357, phase_margin_at_300mv_deg=61.354, phase_margin_at_400mv_deg=61.35, phase_margin_at_500mv_deg=61.347, phase_margin_at_600mv_deg=61.346, phase_margin_at_700mv_deg=74.309, phase_margin_at_800mv_deg=84.989, phase_margin_at_900mv_deg=86.726, phase_margin_at_1000mv_deg=84.528, phase_margin_at_1100mv_deg=81.376, phase_margin_at_1200mv_deg=78.212, phase_margin_at_1320mv_deg=74.747
 ratio fs_hot: det_switch=2.5241, ratio=0.76487
+ratio_vddd fs_hot: det_switch=0.66551, ratio=0.55459
 ```
