@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, a second review of the plan followed, and then a review of the first cut and one of the plan for the drawn core. The table keeps each failing case that held, its severity, what was done about it, and the run that covers it; rows 14 to 20 and 24 carry the review's cases 8 to 15, and the case number of the review stands in each. Schematic figures come from ``signoff sim signoff/mirail.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic``; extracted figures come from ``signoff run signoff/mirail.toml``, which simulates the drawn core from its extraction in every bench but the loop bench, and from ``signoff run signoff/esd_clamp.toml``. Model figures come from the model bench at the four corners in ``make datasheet-runs`` (doc/datasheet.md).
+The plan was reviewed before design work by reviewers who had no part in it, a second review of the plan followed, and then a review of the first cut and one of the plan for the drawn core. The table keeps each failing case that held, its severity, what was done about it, and the run that covers it; rows 14 to 20 and 24 carry the review's cases 8 to 15, rows 31 and 32 its cases 16 and 17, and the case number of the review stands in each. Schematic figures come from ``signoff sim signoff/mirail.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic``; extracted figures come from ``signoff run signoff/mirail.toml``, which simulates the drawn core from its extraction in every bench but the loop bench, and from ``signoff run signoff/esd_clamp.toml``. Model figures come from the model bench at the four corners in ``make datasheet-runs`` (doc/datasheet.md).
 
 .. list-table::
    :header-rows: 1
@@ -162,5 +162,35 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - high
      - Planted as tests/faults/detector_in_rhigh.patch, built through the layout and the extraction. The model fits the longer RC from the extracted core, and its recovery run holds 0.29 A 10 us after the stress at tt.
      - ``signoff run signoff/mirail.toml``, faults, row model_recovery.
+   * - 31
+     - Review case 16: +2 kV VDDD to GNDD on a chip powered at 1.32 V behind a 1 uH lead. VDDD has 20 pF, so with the clamp off the rail reaches 2.9 V about 0.69 ns into the edge, and a thick-oxide trigger has Vtn + |Vtp| of 1.2 to 1.5 V, above the whole VDDD range. Unpowered, the VDDA clamp on a 20 pF rail would leave 0.16 V to the thin-oxide limit at ss_hot.
+     - high
+     - esd12_clamp's chain is thin oxide, settled against the powered turn-on budget first (doc/notes/vddd-trigger-class.md); decoupling inside the clamp was tried and moved the powered rail by 70 mV only. Mk is 60 um and inv2 skewed, so the clamp carries half of the stress current 0.56 to 0.60 ns into the edge and the worst thin oxide of the powered stress is 2.08 to 2.39 V. Mn is 7200 um of sg13_hv_nmos, and the unpowered stress keeps the thin oxide at 1.80 to 2.16 V, 0.74 V inside the limit at ss_hot, with turn-on at 0.63 to 0.64 ns and the rail at 1.00 to 1.28 V then (schematic VDDD clamp).
+     - hbm_vddd_gndd prints ``turn_on_ns`` and ``rail_at_turn_on_v``, its oxide over the whole record; rows vddd_thin_oxide and vddd_thin_oxide_mismatch. recovery_vddd, row vddd_powered_thin_oxide at every corner.
+   * - 32
+     - Review case 17: -2 kV VDDD to GNDD, +2 kV VDDA to VDDD and -2 kV VDDD to GNDA push 1.29 A backwards through esd12_clamp, whose reversed channel and isolated body make the figure depend on the netlist; on VDDD that would put 3.6 to 4.6 V on the input inverter's thin oxide.
+     - high
+     - Each clamp has its own reverse diode from its ground to its rail, the kit's diodevss_2kv with its pad on the rail (cells/reverse_diode.spice, a leaf of its own beside each clamp, schematic), 1.03 V at 1.29 A with its wiring at ss_cold. In the twelve-case matrix every negative case and every case between the supplies now crosses the diodes and the link: the worst thin oxide is 2.21 V (+2 kV VDDD to GNDA) and the worst thick oxide 6.87 V (+2 kV VDDA to VDDD), both at ss_hot. The ground link was re-chosen by area only after this, over the eight cases that cross it (0.267 mm2, at most 6.87 V). The model's six cases take the VDDA diode too.
+     - matrix bench at every corner, rows matrix_thick_oxide, matrix_thin_oxide and matrix_link_thick_oxide; hbm_vddd_gndd's -2 kV copy (``negative_peak_v``, ``negative_thin_oxide_max_v``); model bench, rows model_matrix_peak and model_matrix_oxide.
+   * - 33
+     - Found in the first cut of esd12_clamp: with Mk at 20 um and inv2's NMOS at 10 um the powered rail reached 3.03 V at ss_hot.
+     - high
+     - Mk 60 um and inv2's NMOS 30 um bring it to 2.46 V. Note doc/notes/vddd-trigger-class.md.
+     - recovery_vddd, row vddd_powered_thin_oxide.
+   * - 34
+     - Found in the first cut of esd12_clamp: a 3 um thin-oxide Mb gave the regulation loop a positive DC gain at 300 mA with det at 1.1 to 1.32 V (tt, ff_hot), a loop that is only conditionally stable.
+     - medium
+     - Mb is 1 um at L = 0.5 um; the margin is 59.0 to 61.2 deg over det from 0.2 to 1.32 V. Note doc/notes/vddd-body-loop.md.
+     - loop_vddd bench, row vddd_loop_stability.
+   * - 35
+     - Found while running recovery_vddd: at ss_cold the stiff copy stopped with "timestep too small" at the stress edge.
+     - low
+     - The step cap is 5 ns. Note doc/notes/vddd-recovery-timestep.md.
+     - recovery_vddd at every corner.
+   * - 36
+     - Found while running the matrix: the reverse diode's ground port was named gnd, which ngspice takes for node 0, so every diode's anode sat on the stress return and +2 kV VDDA to VDDD drove 1.17 A backwards through esd12_clamp.
+     - high
+     - The port is called ground, and the oxide measurement also reads gnd as node 0. Note doc/notes/reverse-diode-port-name.md.
+     - matrix bench, rows matrix_thin_oxide and matrix_link_thick_oxide.
 
 Cases that the reviewers worked and that held: the HBM peak of 1.29 A and 1.28 A in the clamp at the current peak, the stack-up at the current peak, Mn's width at ss_hot, the gate charge and Mp's size, the RC range, the ramp lag and ramp current, standby at tt, the oxide voltage at the current peak, the ground-link leakage cap and the CI time. The ground link's 3.5 V at 1.29 A did not hold once simulated with the kit's model (doc/notes/ground-link-stress-voltage.md).

@@ -11,16 +11,25 @@ sweeps/sweeps.toml. CI keeps the specification's 10 samples at tt. The worst sam
 | Peak VDDA-GNDA at 2 kV under detector and chain mismatch | tt | 100 | 2.8228 | 2.8278 | 2.8251 | 0.000936 | tt sample 77 | at most 5 V |
 | Clamp current on the 0.1 ms ramp under detector and chain mismatch | tt | 100 | 1.1534 | 1.1877 | 1.172 | 0.00703 | tt vdd=3.6 sample 32 | at most 20 uA |
 | Release after a 2 kV stress under detector and chain mismatch | tt | 100 | 0.0016472 | 0.0018807 | 0.0017801 | 4.6e-05 | tt vdd=3.6 sample 7 | at most 20 uA |
+| Worst thin-oxide voltage of the +2 kV VDDD-to-GNDD stress under detector and chain mismatch | tt | 100 | 1.7994 | 1.8022 | 1.8008 | 0.000609 | tt sample 81 | at most 2.9 V |
+| VDDD clamp current on the 0.1 ms ramp under detector and chain mismatch | tt | 100 | 0.31523 | 0.33313 | 0.32352 | 0.00391 | tt vddd=1.32 sample 15 | at most 20 uA |
+| Release of the VDDD clamp after a 2 kV stress under detector and chain mismatch | tt | 100 | 0.018677 | 0.021306 | 0.019832 | 0.000539 | tt vddd=1.32 sample 7 | at most 20 uA |
 | First-stage switching ratio under mismatch, plan budget | tt | 100 | 0.75844 | 0.76449 | 0.76111 | 0.00125 | tt sample 51 | at least 0.7, at most 0.8  |
 | First release of the unpowered 2 kV stress under mismatch, inside the 2 us record | tt | 100 | 1.3983 | 1.404 | 1.4009 | 0.00135 | tt sample 2 | at most 2 us |
 | Peak VDDA-GNDA at 2 kV under detector and chain mismatch | ss_hot | 100 | 3.4963 | 3.5044 | 3.5002 | 0.00148 | ss_hot sample 77 | at most 5 V |
 | Clamp current on the 0.1 ms ramp under detector and chain mismatch | ss_hot | 100 | 1.0055 | 1.0823 | 1.0349 | 0.0137 | ss_hot vdd=3.6 sample 15 | at most 20 uA |
 | Release after a 2 kV stress under detector and chain mismatch | ss_hot | 100 | 0.048652 | 0.049801 | 0.049229 | 0.000253 | ss_hot vdd=3.6 sample 78 | at most 20 uA |
+| Worst thin-oxide voltage of the +2 kV VDDD-to-GNDD stress under detector and chain mismatch | ss_hot | 100 | 2.1595 | 2.1639 | 2.1616 | 0.00093 | ss_hot sample 81 | at most 2.9 V |
+| VDDD clamp current on the 0.1 ms ramp under detector and chain mismatch | ss_hot | 100 | 0.37806 | 0.41316 | 0.39266 | 0.00734 | ss_hot vddd=1.32 sample 1 | at most 20 uA |
+| Release of the VDDD clamp after a 2 kV stress under detector and chain mismatch | ss_hot | 100 | 0.13815 | 0.14577 | 0.14222 | 0.00149 | ss_hot vddd=1.32 sample 97 | at most 20 uA |
 | First-stage switching ratio under mismatch, plan budget | ss_hot | 100 | 0.72563 | 0.73228 | 0.72848 | 0.00136 | ss_hot sample 86 | at least 0.7, at most 0.8  |
 | First release of the unpowered 2 kV stress under mismatch, inside the 2 us record | ss_hot | 100 | 1.3993 | 1.4066 | 1.4027 | 0.00154 | ss_hot sample 3 | at most 2 us |
 | Peak VDDA-GNDA at 2 kV under detector and chain mismatch | ff_hot | 100 | 3.1869 | 3.1946 | 3.1907 | 0.00142 | ff_hot sample 77 | at most 5 V |
 | Clamp current on the 0.1 ms ramp under detector and chain mismatch | ff_hot | 100 | 2.5579 | 3.3962 | 2.9265 | 0.186 | ff_hot vdd=3.6 sample 17 | at most 20 uA |
 | Release after a 2 kV stress under detector and chain mismatch | ff_hot | 100 | 0.70779 | 0.73379 | 0.72052 | 0.00602 | ff_hot vdd=3.6 sample 6 | at most 20 uA |
+| Worst thin-oxide voltage of the +2 kV VDDD-to-GNDD stress under detector and chain mismatch | ff_hot | 100 | 1.915 | 1.9191 | 1.917 | 0.000854 | ff_hot sample 60 | at most 2.9 V |
+| VDDD clamp current on the 0.1 ms ramp under detector and chain mismatch | ff_hot | 100 | 5.2819 | 9.721 | 7.3471 | 0.876 | ff_hot vddd=1.32 sample 32 | at most 20 uA |
+| Release of the VDDD clamp after a 2 kV stress under detector and chain mismatch | ff_hot | 100 | 3.8922 | 4.906 | 4.3371 | 0.192 | ff_hot vddd=1.32 sample 82 | at most 20 uA |
 | First-stage switching ratio under mismatch, plan budget **missed** | ff_hot | 100 | 0.81624 | 0.82238 | 0.81923 | 0.0013 | ff_hot sample 99 | at least 0.7, at most 0.8  |
 | First release of the unpowered 2 kV stress under mismatch, inside the 2 us record | ff_hot | 100 | 1.4774 | 1.4862 | 1.4812 | 0.00206 | ff_hot sample 63 | at most 2 us |
 
