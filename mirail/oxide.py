@@ -161,6 +161,11 @@ def devices(cell, instance, nets, folder=CELLS):
     return _instance(read(cell, folder), cell, instance.lower(), nets)
 
 
+def probed(cells, folder=CELLS):
+    """Every sg13 MOS of several cell instances, given as {(cell, instance): nets}, in order."""
+    return [device for (cell, instance), nets in cells.items() for device in devices(cell, instance, nets, folder)]
+
+
 def devices_in(text, subcircuit, cells, folder=CELLS):
     """The devices of every instance of the named cells in one subcircuit of SPICE text, in order.
 

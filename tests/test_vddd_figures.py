@@ -90,8 +90,7 @@ def nodes_file(folder, switch_on_peak, stress_peak):
     time = grid((0, 15e-6, 0.1e-6), (15e-6, 15.1e-6, 1e-9), (15.1e-6, 40e-6, 0.1e-6))
     rail = shape(time, [(0, 0), (0.1e-6, switch_on_peak), (1e-6, 1.32), (15e-6, 1.32), (15.001e-6, stress_peak),
                         (15.05e-6, 1.32), (40e-6, 1.32)])
-    devices = [device for (cell, instance), nets in recovery_vddd.PROBED.items()
-               for device in oxide.devices(cell, instance, nets)]
+    devices = oxide.probed(recovery_vddd.PROBED)
     signals = {f"v(xlead.{node})": np.zeros_like(time) for node in oxide.nodes(devices) if node != "0"}
     signals |= {"v(xlead.vddd)": rail, "v(xlead.vddd_port)": rail, "v(xlead.vdda)": np.full_like(time, 3.3)}
     path = folder / "recovery_vddd_nodes.dat"

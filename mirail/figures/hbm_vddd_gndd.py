@@ -22,7 +22,7 @@ SIGNALS = {"vddd_pad": "v({copy}.vddd_pad)", "vddd": "v({copy}.vddd)", "gndd": "
 
 
 def probed_devices():
-    return [device for (cell, instance), nets in PROBED.items() for device in oxide.devices(cell, instance, nets)]
+    return oxide.probed(PROBED)
 
 
 def read_copy(folder, copy, devices):
@@ -47,31 +47,24 @@ def measure(folder, out=print):
     figures = {}
 
     # +2 kV: oxide, clamp current and turn-on, the worse copy
-    thin, thick = {}, {}
-    for copy in POSITIVE:
-        time, signals = copies[copy]
-        thin[copy] = oxide.worst(time, signals, devices, "thin")
-        thick[copy] = oxide.worst(time, signals, devices, "thick")
-    worse = worst({copy: found.volts for copy, found in thin.items()})[0]
-    figures["thin_oxide_max_v"] = thin[worse].volts
-    out(f"worst thin oxide: {thin[worse].device}, {thin[worse].gate} to {thin[worse].other} (copy {worse})")
-    worse_thick = worst({copy: found.volts for copy, found in thick.items()})[0]
-    figures["thick_oxide_max_v"] = thick[worse_thick].volts
-    out(f"worst thick oxide: {thick[worse_thick].device}, {thick[worse_thick].gate} to "
-        f"{thick[worse_thick].other} (copy {worse_thick})")
+    positive = {copy: copies[copy] for copy in POSITIVE}
+    for kind in ("thin", "thick"):
+        found = {copy: oxide.worst(time, signals, devices, kind) for copy, (time, signals) in positive.items()}
+        worse = worst({copy: sample.volts for copy, sample in found.items()})[0]
+        figures[f"{kind}_oxide_max_v"] = found[worse].volts
+        out(f"worst {kind} oxide: {found[worse].device}, {found[worse].gate} to {found[worse].other} (copy {worse})")
 
     at_peak = {copy: value_at_peak(time, signals["stress"], signals["iclamp"])
-               for copy, (time, signals) in copies.items() if copy in POSITIVE}
+               for copy, (time, signals) in positive.items()}
     figures["iclamp_at_peak_a"] = worst(at_peak, largest=False)[1]
-    pads = {copy: peak(time, signals["vddd_pad"] - signals["gndd"])[1]
-            for copy, (time, signals) in copies.items() if copy in POSITIVE}
-    figures["peak_v"] = worst(pads)[1]
-    rails = {copy: peak(time, signals["vddd"] - signals["gndd"])[1]
-             for copy, (time, signals) in copies.items() if copy in POSITIVE}
-    figures["rail_peak_v"] = worst(rails)[1]
+    for name, high in (("peak_v", "vddd_pad"), ("rail_peak_v", "vddd")):
+        highest = {copy: peak(time, signals[high] - signals["gndd"])[1]
+                   for copy, (time, signals) in positive.items()}
+        figures[name] = worst(highest)[1]
+
     # A clamp that never takes half of the stress current has no turn-on time.
     try:
-        turns = {copy: turn_on(*copies[copy]) for copy in POSITIVE}
+        turns = {copy: turn_on(time, signals) for copy, (time, signals) in positive.items()}
     except MeasurementError:
         figures["turned_on"] = 0.0
     else:

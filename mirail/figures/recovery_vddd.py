@@ -16,7 +16,7 @@ PROBED = {
 
 def powered_oxide(path, out=print):
     """Worst thin-oxide voltage of the inductive copy, before the stress and from its edge on."""
-    devices = [device for (cell, instance), nets in PROBED.items() for device in oxide.devices(cell, instance, nets)]
+    devices = oxide.probed(PROBED)
     nodes = [node for node in oxide.nodes(devices) if node != "0"]
     wave = read_waveform(path, [f"v(xlead.{node})" for node in nodes], stop=STOP)
     time = wave["time"]
