@@ -48,21 +48,24 @@ signoff: setup gds folded
 		signoff run $$config || exit 1; \
 	done
 
-# the drawn core from the kit's PCells, with doc/esd_clamp_layout.png
-GDS := build/gds/esd_clamp.gds
-FOLDED := build/extracted/esd_clamp_folded.spice
+# the drawn blocks from the kit's PCells, each by its own script layout/BLOCK.py, and Magic's
+# netlist of each with its fingers folded back into the schematic's instances
+DRAWN := esd_clamp
+GDS := $(DRAWN:%=build/gds/%.gds)
+FOLDED := $(DRAWN:%=build/extracted/%_folded.spice)
+
+.PRECIOUS: build/gds/%.gds build/extracted/%_folded.spice
 
 gds: $(GDS)
 
-$(GDS): $(VENV)/.done layout/esd_clamp.py layout/devices.py cells/esd_driver.spice
-	$(VENV)/bin/python layout/esd_clamp.py
+build/gds/%.gds: layout/%.py layout/drawing.py layout/devices.py mirail/gds.py $(wildcard cells/*.spice) $(VENV)/.done
+	$(VENV)/bin/python layout/$*.py
 
-# Magic's netlist of the core with its fingers folded back into the schematic's instances
 folded: $(FOLDED)
 
-$(FOLDED): $(GDS) mirail/fold.py cells/esd_clamp.spice cells/esd_detector.spice cells/esd_driver.spice cells/esd_array.spice
-	signoff extract -D folded= signoff/esd_clamp.toml
-	$(VENV)/bin/python -m mirail.fold cells/esd_clamp.spice build/extracted/esd_clamp.spice $@
+build/extracted/%_folded.spice: build/gds/%.gds mirail/fold.py $(wildcard cells/*.spice)
+	signoff extract -D folded= signoff/$*.toml
+	$(VENV)/bin/python -m mirail.fold cells/$*.spice build/extracted/$*.spice $@
 
 # device tables and the sizes the netlists carry
 tables: setup
