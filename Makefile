@@ -48,11 +48,13 @@ signoff: setup gds folded
 		signoff run $$config || exit 1; \
 	done
 
-# the drawn blocks from the kit's PCells, each by its own script layout/BLOCK.py, and Magic's
-# netlist of each with its fingers folded back into the schematic's instances
-DRAWN := esd_clamp
+# the drawn blocks, each by its own script layout/BLOCK.py, and the netlists their benches
+# simulate: Magic's, with its fingers folded back into the schematic's instances, or for the
+# reverse diode, whose kit cell Magic cannot extract, our own
+DRAWN := esd_clamp reverse_diode
+FOLDED_BLOCKS := esd_clamp
 GDS := $(DRAWN:%=build/gds/%.gds)
-FOLDED := $(DRAWN:%=build/extracted/%_folded.spice)
+FOLDED := $(FOLDED_BLOCKS:%=build/extracted/%_folded.spice) build/extracted/reverse_diode_own.spice
 
 .PRECIOUS: build/gds/%.gds build/extracted/%_folded.spice
 
@@ -66,6 +68,9 @@ folded: $(FOLDED)
 build/extracted/%_folded.spice: build/gds/%.gds mirail/fold.py $(wildcard cells/*.spice)
 	signoff extract -D folded= signoff/$*.toml
 	$(VENV)/bin/python -m mirail.fold cells/$*.spice build/extracted/$*.spice $@
+
+build/extracted/reverse_diode_own.spice: build/gds/reverse_diode.gds mirail/diode_extraction.py mirail/gds.py
+	$(VENV)/bin/python -m mirail.diode_extraction $< $@
 
 # device tables and the sizes the netlists carry
 tables: setup

@@ -29,6 +29,8 @@ CUT = {
     4: ("via4", 0.19, 0.22, 0.05),
     5: ("topvia1", 0.42, 0.42, 0.1),  # TopMetal1 must add 0.42 around it
 }
+# Via1 and Via2 to Via4 in an array of more than three by three: V1.b1 to V4.b1
+ARRAY_SPACE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29}
 
 
 def snap(value):
@@ -51,33 +53,34 @@ class Drawing:
     def label(self, level, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYER[level][0], texttype=TEXT))
 
-    def cuts_in(self, level, x0, y0, x1, y1, tag=None, enclosure=None):
-        """Fills a box with the cuts above a metal level, centred; returns how many."""
+    def cuts_in(self, level, x0, y0, x1, y1, tag=None, enclosure=None, field=False):
+        """Fills a box with the cuts above a metal level, centred; returns how many.
+        A field (more than three cuts each way) keeps the kit's wider array space across x."""
         name, size, space, default = CUT[level]
         enclosure = default if enclosure is None else enclosure
-        pitch = size + space
+        pitches = (size + max(space, ARRAY_SPACE.get(name, 0)) if field else size + space, size + space)
         counts = []
-        for low, high in ((x0, x1), (y0, y1)):
+        for (low, high), pitch in zip(((x0, x1), (y0, y1)), pitches):
             room = high - low - 2 * enclosure
             counts.append(int((room - size) / pitch + 1e-6) + 1 if room + 1e-6 >= size else 0)
         nx, ny = counts
-        start_x = snap((x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2)
-        start_y = snap((y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2)
+        start_x = snap((x0 + x1) / 2 - ((nx - 1) * pitches[0] + size) / 2)
+        start_y = snap((y0 + y1) / 2 - ((ny - 1) * pitches[1] + size) / 2)
         for i in range(nx):
             for j in range(ny):
-                x, y = start_x + i * pitch, start_y + j * pitch
+                x, y = start_x + i * pitches[0], start_y + j * pitches[1]
                 self.rect(name, x, y, x + size, y + size)
         if tag:
             self.cuts[tag] = self.cuts.get(tag, 0) + nx * ny
         return nx * ny
 
-    def stack(self, x0, y0, x1, y1, low, high):
+    def stack(self, x0, y0, x1, y1, low, high, field=False):
         """Metal on every level from low to high over one box, joined by cuts."""
         for level in range(low, high + 1):
             grow = 0.32 if level == 6 else 0
             self.rect(level, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
         for level in range(low, high):
-            self.cuts_in(level, x0, y0, x1, y1)
+            self.cuts_in(level, x0, y0, x1, y1, field=field)
 
     def ring(self, layer, x0, y0, x1, y1, width):
         self.rect(layer, x0, y0, x1, y0 + width)

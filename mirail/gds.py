@@ -320,6 +320,14 @@ def wide_spacing(core):
     return figures
 
 
+def stack_resistance(core, label, cuts=("Via2", "Via3", "Via4", "TopVia1")):
+    """Cut counts of one net's via stack from Metal2 to TopMetal1 and its resistance, the levels in
+    series and every cut of a level in parallel."""
+    net = core.net(label)
+    counts = {cut: core.shapes(net, cut).count() for cut in cuts}
+    return counts, sum(CUT_OHM[cut] / count if count else math.inf for cut, count in counts.items())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mirail.gds")
     parser.add_argument("gds", type=Path)

@@ -158,3 +158,28 @@ def test_drawn_core(capsys):
     printed = capsys.readouterr()
     assert status == 0, printed.out + printed.err
     assert "body: metal joins every stripe" in printed.out
+
+
+def test_stack_counts_each_level_in_series(tmp_path):
+    drawing = Drawing()
+    for metal in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        drawing.box(M[metal], 0, 0, 10, 10)
+    for count, cut in zip((4, 5, 8), ("Via2", "Via3", "Via4")):
+        drawing.cuts(V[cut], 1, 1, count)
+    drawing.cuts(V["TopVia1"], 5, 1, 2, size=0.4)
+    drawing.label(M["TopMetal1"], "rail", 5, 9)
+    counts, ohm = gds.stack_resistance(gds.Core(drawing.write(tmp_path / "stack.gds")), "rail")
+    assert counts == {"Via2": 4, "Via3": 5, "Via4": 8, "TopVia1": 2}
+    assert ohm == pytest.approx(20.0 / 4 + 20.0 / 5 + 20.0 / 8 + 4.0 / 2, rel=1e-9)
+
+
+def test_stack_with_a_level_missing_is_open(tmp_path):
+    drawing = Drawing()
+    for metal in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        drawing.box(M[metal], 0, 0, 10, 10)
+    drawing.cuts(V["Via2"], 1, 1, 3)
+    drawing.cuts(V["Via4"], 1, 1, 3)
+    drawing.label(M["TopMetal1"], "rail", 5, 9)
+    counts, ohm = gds.stack_resistance(gds.Core(drawing.write(tmp_path / "stack.gds")), "rail")
+    assert counts["Via3"] == 0
+    assert math.isinf(ohm)
