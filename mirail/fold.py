@@ -5,7 +5,8 @@ hundreds of separate PSP instances runs for minutes. We regroup the fingers by m
 gate, bulk and the pair of source/drain nets, check that their total width equals that of the
 schematic instances with the same connections, and write those instances (same w, ng and
 grouping) with Magic's junction areas shared out by width. Every other device and every
-capacitance of Magic's netlist is kept as it is.
+capacitance of Magic's netlist is kept as it is, and a net that Magic merged through the
+substrate keeps its name for probes.
 """
 
 import argparse
@@ -96,6 +97,23 @@ def flatten(subcircuits, top):
     return leaves
 
 
+def hierarchical_names(subcircuits, top):
+    """{x1_n: x1.n} for every net inside a block of the top cell."""
+    names = {}
+
+    def walk(cell, prefix, path):
+        ports = set(subcircuits[cell][0])
+        for line in subcircuits[cell][1]:
+            name, nodes, child, _ = split_instance(line)
+            if path:
+                names.update({f"{prefix}{node}": f"{path}{node}" for node in nodes if node not in ports})
+            if child in subcircuits:
+                walk(child, f"{prefix}{name.lower()}_", f"{path}{name.lower()}.")
+
+    walk(top, "", "")
+    return names
+
+
 def merge_wires(leaves):
     """Maps every net to one name after joining the nets that ptap1 and ntap1 tie."""
     parent = {}
@@ -122,7 +140,8 @@ def key_of(model, nodes, parameters, net):
 
 def fold(schematic, extracted, top):
     """Text of the folded netlist."""
-    leaves = flatten(read_subcircuits(schematic), top)
+    subcircuits = read_subcircuits(schematic)
+    leaves = flatten(subcircuits, top)
     net = merge_wires(leaves)
     wanted = defaultdict(list)
     for name, nodes, cell, parameters in leaves:
@@ -196,12 +215,34 @@ def fold(schematic, extracted, top):
                           f"ad={area[drain] * share(drain):.4g} pd={perimeter[drain] * share(drain):.4g} "
                           f"as={area[source] * share(source):.4g} ps={perimeter[source] * share(source):.4g}")
 
+    # Magic merges a net that reaches the rest only through the substrate (the array's body) into
+    # the ground. We write the schematic's tie back for such a net with nothing else on it, so it
+    # carries no current and a probe of the net reads the node it was merged into.
+    ties = []
+    for name, nodes, cell, parameters in leaves:
+        if cell not in WIRES:
+            continue
+        for node, other in ((nodes[0], nodes[1]), (nodes[1], nodes[0])):
+            if node in present:
+                continue
+            sizes = " ".join(f"{key}={value}" for key, value in parameters.items())
+            ties.append(f"{name} {node} {extracted_name(other)} {cell} {sizes}".rstrip())
+            present.add(node)
+
     body = []
     for line in kept:
         body.append(line)
         if line.lower().startswith(".subckt") and line.split()[1] == top:
             body.append(f"* {sum(len(group) for group in fingers.values())} MOS fingers folded into {len(folded)} instances")
             body.extend(folded)
+            if ties:
+                body.append("* merged through the substrate, kept as names")
+                body.extend(ties)
+    # Nets inside a block take the schematic's names (xdrv.n1 for xdrv_n1), which ngspice prints the
+    # same way, so a probe below another instance (xout.xclamp.xdrv.n1) reads both netlists alike.
+    names = hierarchical_names(subcircuits, top)
+    body = [" ".join(names.get(word, word) for word in line.split()) if not line.startswith(".") or
+            line.lower().startswith(".subckt") else line for line in body]
     return f"* {top}, extracted by Magic, MOS fingers folded by python3 -m mirail.fold\n" + "\n".join(body) + "\n"
 
 
@@ -210,10 +251,10 @@ def main(argv=None):
     parser.add_argument("schematic")
     parser.add_argument("extracted")
     parser.add_argument("output")
-    parser.add_argument("--top", default="esd_clamp")
+    parser.add_argument("--top", help="the cell to fold (default: the schematic file's name)")
     options = parser.parse_args(argv)
     try:
-        text = fold(options.schematic, options.extracted, options.top)
+        text = fold(options.schematic, options.extracted, options.top or Path(options.schematic).stem)
     except (FoldError, KeyError) as error:
         print(f"fold: {error}", file=sys.stderr)
         return 1

@@ -153,12 +153,12 @@ def guard_ring(core):
     return best, db.Region(db.Polygon(list(best.each_point_hole(0))))
 
 
-def body_problems(core):
+def body_problems(core, ground="gnda"):
     """What is wrong with the body net in metal alone; an empty list is a pass."""
     problems = []
-    body, gnda = core.net("body"), core.net("gnda")
-    if body.cluster_id == gnda.cluster_id:
-        return ["body metal touches GNDA metal"]
+    body, grounded = core.net("body"), core.net(ground)
+    if body.cluster_id == grounded.cluster_id:
+        return [f"body metal touches {ground.upper()} metal"]
 
     _, inside = guard_ring(core)
     stripes = [polygon for polygon in (core.ptap & inside).merged().each()]
@@ -166,8 +166,8 @@ def body_problems(core):
         problems.append("no body p+ stripe inside the guard ring")
     for stripe in stripes:
         net = core.net_at("ptap", stripe)
-        if net.cluster_id == gnda.cluster_id:
-            problems.append(f"body stripe at {stripe.bbox()} is strapped to GNDA")
+        if net.cluster_id == grounded.cluster_id:
+            problems.append(f"body stripe at {stripe.bbox()} is strapped to {ground.upper()}")
         elif net.cluster_id != body.cluster_id:
             problems.append(f"body stripe at {stripe.bbox()} is not joined to the body net")
     if core.shapes(body, "pdiff").is_empty():
@@ -194,10 +194,10 @@ def strap_resistance(core, net, strap):
     return counts, cut_ohm + metal_ohm
 
 
-def wiring(core, label):
-    """Resistance of one net of the array from its TopMetal1 bars to the diffusion."""
+def wiring(core, label, supplies=("vdda", "gnda")):
+    """Resistance of one net of the array from its TopMetal1 bars to the diffusion; supplies names both nets of the array."""
     net = core.net(label)
-    supplies = {core.net(name).cluster_id for name in ("vdda", "gnda")}
+    supply_nets = {core.net(name).cluster_id for name in supplies}
     _, inside = guard_ring(core)
     contacts = core.diffusion_contacts & inside
     straps = [polygon for polygon in (core.region(METALS[0][1]) & inside).merged().each()
@@ -209,7 +209,7 @@ def wiring(core, label):
     conductance, totals, open_straps, own = 0.0, {}, 0, 0
     for strap in straps:
         strap_net = core.net_at("Metal1", strap)
-        if strap_net.cluster_id not in supplies:
+        if strap_net.cluster_id not in supply_nets:
             open_straps += 1
             continue
         if strap_net.cluster_id != net.cluster_id:
@@ -323,13 +323,16 @@ def wide_spacing(core):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mirail.gds")
     parser.add_argument("gds", type=Path)
+    parser.add_argument("--rail", default="vdda", help="label of the clamped supply (default vdda)")
+    parser.add_argument("--ground", default="gnda", help="label of its ground (default gnda)")
     options = parser.parse_args(argv)
+    supplies = (options.rail, options.ground)
 
     failures = []
     try:
         core = Core(options.gds)
-        for label in ("vdda", "gnda"):
-            figures = wiring(core, label)
+        for label in supplies:
+            figures = wiring(core, label, supplies)
             cuts = ", ".join(f"{count} {cut}" for cut, count in figures["cuts"].items())
             print(f"wiring {label}: {figures['ohm'] * 1e3:.1f} mohm ({figures['straps_ohm'] * 1e3:.1f} in "
                   f"{figures['straps']} straps, {figures['bars_ohm'] * 1e3:.1f} in the TopMetal1 bars; {cuts})")
@@ -338,8 +341,8 @@ def main(argv=None):
             if figures["ohm"] > WIRING_BUDGET_OHM:
                 failures.append(f"wiring {label}: {figures['ohm'] * 1e3:.1f} mohm, above {WIRING_BUDGET_OHM * 1e3:.0f}")
 
-        problems = body_problems(core)
-        print("body: " + ("metal joins every stripe to Mb's drain and stays apart from GNDA" if not problems
+        problems = body_problems(core, options.ground)
+        print("body: " + (f"metal joins every stripe to Mb's drain and stays apart from {options.ground.upper()}" if not problems
                           else "; ".join(problems)))
         failures += [f"body: {problem}" for problem in problems]
 

@@ -18,7 +18,7 @@ def folded(cases):
 
 def test_fingers_become_the_schematic_instances(folded):
     found = devices(folded)
-    assert sorted(found) == ["xa_xm1", "xa_xm2", "xp"]
+    assert sorted(found) == ["xa_xm1", "xa_xm2", "xp", "xt"]
     assert found["xa_xm1"][1:6] == ["vdda", "gate", "gnda", "gnda", "sg13_hv_nmos"]
     assert parameter(found["xa_xm1"], "w") == pytest.approx(30e-6)
     assert parameter(found["xa_xm1"], "ng") == 3
@@ -32,6 +32,14 @@ def test_junction_areas_are_shared_out_by_width(folded):
     assert parameter(found["xa_xm2"], "pd") == pytest.approx(30e-6)
     assert parameter(found["xp"], "ad") == pytest.approx(6e-12)
     assert parameter(found["xp"], "as") == pytest.approx(8e-12)
+
+
+def test_a_net_merged_through_the_substrate_keeps_its_name(folded):
+    # Magic puts the array's bulk on gnda; body comes back on the schematic's tie alone
+    found = devices(folded)
+    assert found["xt"] == ["xt", "body", "gnda", "ptap1", "R=100"]
+    assert found["xa_xm1"][4] == "gnda"
+    assert sum(" body " in f" {line} " for line in folded.splitlines()) == 1
 
 
 def test_capacitances_are_kept(folded):
@@ -68,3 +76,51 @@ def test_missing_inputs_fail(cases, tmp_path):
     assert main([str(cases / "fold" / "schematic.spice"), str(tmp_path / "none.spice"), str(tmp_path / "out.spice"), "--top", "top"]) == 1
     assert main([str(tmp_path / "none.spice"), str(cases / "fold" / "extracted.spice"), str(tmp_path / "out.spice"), "--top", "top"]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_thin_oxide_fingers_fold_apart_from_thick_oxide(cases, tmp_path):
+    # no --top: the cell is named by the schematic's file
+    output = tmp_path / "folded.spice"
+    assert main([str(cases / "fold" / "lv_core.spice"), str(cases / "fold" / "lv_core_extracted.spice"), str(output)]) == 0
+    found = devices(output.read_text())
+    assert sorted(found) == ["xc", "xn", "xp"]
+    assert found["xp"][1:6] == ["out", "in", "vddd", "vddd", "sg13_lv_pmos"]
+    assert parameter(found["xp"], "w") == pytest.approx(20e-6)
+    assert parameter(found["xp"], "ad") == pytest.approx(2e-12)
+    assert parameter(found["xp"], "as") == pytest.approx(4e-12)
+    assert found["xn"][5] == "sg13_lv_nmos"
+    assert parameter(found["xn"], "w") == pytest.approx(10e-6)
+    assert found["xc"][5] == "sg13_hv_nmos"
+    assert parameter(found["xc"], "w") == pytest.approx(20e-6)
+    assert parameter(found["xc"], "ad") == pytest.approx(4e-12)
+
+
+def test_a_thin_oxide_finger_extracted_as_thick_fails(cases, tmp_path):
+    text = (cases / "fold" / "lv_core_extracted.spice").read_text().replace("gndd sg13_lv_nmos", "gndd sg13_hv_nmos")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(text)
+    with pytest.raises(FoldError, match="sg13_hv_nmos with gate in"):
+        fold(cases / "fold" / "lv_core.spice", extracted, "lv_core")
+
+
+def test_nets_inside_a_block_take_the_schematic_names(tmp_path):
+    schematic = tmp_path / "chain.spice"
+    schematic.write_text(".subckt inverters a y vdd vss\n"
+                         "XP1 mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1\n"
+                         "XN1 mid a vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n"
+                         "XP2 y mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1\n"
+                         "XN2 y mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n"
+                         ".ends inverters\n"
+                         ".subckt chain a y vdd vss\nXI a y vdd vss inverters\n.ends chain\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt chain a y vdd vss\n"
+                         "C0 xi_mid vss 1e-15\n"
+                         "X0 xi_mid a vdd vdd sg13_lv_pmos w=2u l=0.13u\n"
+                         "X1 xi_mid a vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                         "X2 y xi_mid vdd vdd sg13_lv_pmos w=2u l=0.13u\n"
+                         "X3 y xi_mid vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                         ".ends chain\n")
+    folded = fold(schematic, extracted, "chain")
+    assert "C0 xi.mid vss 1e-15" in folded
+    assert devices(folded)["xi_xp2"][1:3] == ["y", "xi.mid"]
+    assert "xi_mid" not in folded

@@ -38,7 +38,8 @@ M = dict(gds.METALS)
 V = dict(gds.CUTS)
 
 
-def core(tmp_path, body_to_gnda=False, stripe_left_off=False, via3_left_off=False, topvia_twice=False):
+def core(tmp_path, body_to_gnda=False, stripe_left_off=False, via3_left_off=False, topvia_twice=False,
+         rail="vdda", ground="gnda"):
     drawing = Drawing()
 
     # p+ guard ring on GNDA
@@ -46,7 +47,7 @@ def core(tmp_path, body_to_gnda=False, stripe_left_off=False, via3_left_off=Fals
         for layer in (gds.ACTIV, gds.PSD, M["Metal1"]):
             drawing.box(layer, x0, y0, x1, y1)
     drawing.cuts(gds.CONT, 0.4, 5, 4, size=0.16)
-    drawing.label(M["Metal1"], "gnda", 0.5, 20)
+    drawing.label(M["Metal1"], ground, 0.5, 20)
 
     # n+ strip with its strap up to TopMetal1
     drawing.box(gds.ACTIV, 10, 10, 12, 20)
@@ -61,7 +62,7 @@ def core(tmp_path, body_to_gnda=False, stripe_left_off=False, via3_left_off=Fals
         drawing.cuts(V["TopVia1"], 10.55, 14.6, 2, size=0.4, pitch=0.6)
     drawing.box(M["TopMetal1"], 5, 14, 30, 16)
     drawing.box(M["TopMetal1"], 5, 5, 8, 35)
-    drawing.label(M["TopMetal1"], "vdda", 6.5, 30)
+    drawing.label(M["TopMetal1"], rail, 6.5, 30)
 
     # body stripe inside the ring, on Metal2 over the ring to Mb's drain outside
     if not stripe_left_off:
@@ -151,10 +152,41 @@ def test_missing_label_fails(tmp_path):
         gds.Core(core(tmp_path)).net("det")
 
 
-def test_drawn_core(capsys):
-    # build/gds/esd_clamp.gds comes from make gds, which make pytest runs first
-    core_gds = gds.Path(__file__).resolve().parents[1] / "build" / "gds" / "esd_clamp.gds"
-    status = gds.main([str(core_gds)])
+def test_vddd_core_measured_by_its_own_labels(tmp_path):
+    measured = gds.Core(core(tmp_path, rail="vddd", ground="gndd"))
+    figures = gds.wiring(measured, "vddd", ("vddd", "gndd"))
+    assert figures["ohm"] == pytest.approx(STRAP_OHM + BAR_OHM, rel=1e-6)
+    assert gds.body_problems(measured, "gndd") == []
+
+
+def test_vddd_body_strapped_to_gndd_fails(tmp_path):
+    measured = gds.Core(core(tmp_path, body_to_gnda=True, rail="vddd", ground="gndd"))
+    assert gds.body_problems(measured, "gndd") == ["body metal touches GNDD metal"]
+
+
+def test_command_line_takes_the_supply_labels(tmp_path, capsys):
+    path = core(tmp_path, rail="vddd", ground="gndd")
+    # the one-strap case is far above the budget, so it fails on the wiring and nothing else
+    assert gds.main([str(path), "--rail", "vddd", "--ground", "gndd"]) == 1
+    printed = capsys.readouterr().out
+    assert f"wiring vddd: {(STRAP_OHM + BAR_OHM) * 1e3:.1f} mohm" in printed
+    assert "FAIL wiring vddd" in printed
+    assert "body: metal joins every stripe to Mb's drain and stays apart from GNDD" in printed
+
+
+def test_command_line_defaults_miss_vddd_labels(tmp_path, capsys):
+    assert gds.main([str(core(tmp_path, rail="vddd", ground="gndd"))]) == 1
+    assert "label vdda is on 0 metal nets" in capsys.readouterr().err
+
+
+# build/gds/*.gds come from make gds, which make pytest runs first
+@pytest.mark.parametrize("name, labels, ground", [
+    ("esd_clamp", [], "GNDA"),
+    ("esd12_clamp", ["--rail", "vddd", "--ground", "gndd"], "GNDD"),
+])
+def test_drawn_core(capsys, name, labels, ground):
+    core_gds = gds.Path(__file__).resolve().parents[1] / "build" / "gds" / f"{name}.gds"
+    status = gds.main([str(core_gds)] + labels)
     printed = capsys.readouterr()
     assert status == 0, printed.out + printed.err
-    assert "body: metal joins every stripe" in printed.out
+    assert f"body: metal joins every stripe to Mb's drain and stays apart from {ground}" in printed.out
