@@ -50,7 +50,7 @@ signoff: setup gds folded
 
 # the drawn blocks from the kit's PCells, each by its own script layout/BLOCK.py, and Magic's
 # netlist of each with its fingers folded back into the schematic's instances
-DRAWN := esd_clamp
+DRAWN := esd_clamp esd12_clamp
 GDS := $(DRAWN:%=build/gds/%.gds)
 FOLDED := $(DRAWN:%=build/extracted/%_folded.spice)
 

@@ -60,7 +60,4 @@ XMN48 vddd gate gndd body sg13_hv_nmos w=150u l=0.45u ng=15
 * 8 rows of 4 made longer. Its 4.37 kohm panel solution from the stripes to the guard ring,
 * scaled by the stripe length (76.2 um against 50.8 um), gives 2.9 kohm.
 XRSUB body gndd ptap1 R=2900
-
-* estimated wire loads
-XCWB body gndd cparasitic c=200f
 .ends esd12_array

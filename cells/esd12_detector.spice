@@ -12,7 +12,4 @@ XR1D r3 det gndd rppd w=0.5u l=73u b=0
 * C, 10 pF as two MIMs, since the kit allows at most 5625 um2 in one
 XC1A det gndd cap_cmim w=81.6u l=40.8u
 XC1B det gndd cap_cmim w=81.6u l=40.8u
-
-* estimated wire loads
-XCWD det gndd cparasitic c=10f
 .ends esd12_detector

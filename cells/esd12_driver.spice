@@ -38,9 +38,4 @@ XRPD gate gndd gndd rppd w=1u l=7.5u b=0 $ 2 kohm, holds Mn off where the chain 
 * A 3 um thin-oxide Mb lifted body to 0.72 V with a 300 mA tail, and the body path then gave
 * the regulation loop a positive DC gain (loop_vddd at tt, det = 1.32 V).
 XMB body n2 vddd vddd sg13_lv_pmos w=1u l=0.5u ng=1 $ Mb
-
-* estimated wire loads
-XCWN1 n1 gndd cparasitic c=5f
-XCWN2 n2 gndd cparasitic c=10f
-XCWG gate gndd cparasitic c=100f
 .ends esd12_driver
