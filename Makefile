@@ -51,8 +51,8 @@ signoff: setup gds folded
 # the drawn blocks, each by its own script layout/BLOCK.py, and the netlists their benches
 # simulate: Magic's, with its fingers folded back into the schematic's instances, or for the
 # reverse diode, whose kit cell Magic cannot extract, our own
-DRAWN := esd_clamp reverse_diode
-FOLDED_BLOCKS := esd_clamp
+DRAWN := esd_clamp esd12_clamp reverse_diode
+FOLDED_BLOCKS := esd_clamp esd12_clamp
 GDS := $(DRAWN:%=build/gds/%.gds)
 FOLDED := $(FOLDED_BLOCKS:%=build/extracted/%_folded.spice) build/extracted/reverse_diode_own.spice
 
