@@ -9,8 +9,8 @@
 module level_shifter_va(vddd, gndd, vdda, gnda, in, out, outb, inb);
     inout vddd, gndd, vdda, gnda, in, out, outb, inb;
     electrical vddd, gndd, vdda, gnda, in, out, outb, inb;
-    // inner ends of the latch junctions, each behind its series resistance
-    electrical out_well, outb_well, out_bulk, outb_bulk;
+    // inner ends of the latch and input junctions, each behind its series resistance
+    electrical out_well, outb_well, out_bulk, outb_bulk, inb_well, inb_bulk;
 
     // pull-up of the high output, a PMOS whose gate is the low output (stress transient)
     parameter real kp = 1e-5 from (0:inf);
@@ -33,6 +33,9 @@ module level_shifter_va(vddd, gndd, vdda, gnda, in, out, outb, inb);
     // input inverter in the VDDD domain, fixed
     parameter real ginv = 1e-3 from (0:inf);
     parameter real vinv = 0.4;
+    // Steep enough that an inverter with its gate at its source passes a few pA, below the input
+    // junctions that hold inb once VDDD falls below GNDD.
+    parameter real sinv = 0.02 from (0:inf);
 
     // leak on every driven node, so that a floating VDDD still has a DC path
     parameter real goff = 1e-12 from (0:inf);
@@ -50,6 +53,19 @@ module level_shifter_va(vddd, gndd, vdda, gnda, in, out, outb, inb);
     parameter real isr_n = 1e-14 from [0:inf);
     parameter real nr_n = 2.0 from (0:inf);
     parameter real rs_n = 1e3 from (0:inf);
+
+    // input inverter with VDDD below GNDD, from inb to VDDD (XMPI's drain in its n-well) and from
+    // GNDD to inb (XMNI, gate on GNDD), with in at GNDD (level shifter, VDDD swept below GNDD)
+    parameter real isd_dp = 1e-16 from (0:inf);
+    parameter real nd_dp = 1.0 from (0:inf);
+    parameter real isr_dp = 1e-14 from [0:inf);
+    parameter real nr_dp = 2.0 from (0:inf);
+    parameter real rs_dp = 1e4 from (0:inf);
+    parameter real isd_dn = 1e-16 from (0:inf);
+    parameter real nd_dn = 1.0 from (0:inf);
+    parameter real isr_dn = 1e-14 from [0:inf);
+    parameter real nr_dn = 2.0 from (0:inf);
+    parameter real rs_dn = 1e4 from (0:inf);
 
     // the corner's temperature, so that the card alone fixes the thermal voltage
     parameter real tfit = 27.0 from (-273.15:inf);
@@ -94,8 +110,8 @@ module level_shifter_va(vddd, gndd, vdda, gnda, in, out, outb, inb);
         phit = `P_K * (tfit + `P_CELSIUS0) / `P_Q;
 
         // input inverter
-        up = ginv * step((V(vddd, in) - vinv) / vslope) + goff;
-        down = ginv * step((V(in, gndd) - vinv) / vslope) + goff;
+        up = ginv * step((V(vddd, in) - vinv) / sinv) + goff;
+        down = ginv * step((V(in, gndd) - vinv) / sinv) + goff;
         I(vddd, inb) <+ up * V(vddd, inb);
         I(inb, gndd) <+ down * V(inb, gndd) + c_inb * ddt(V(inb, gndd));
 
@@ -118,6 +134,12 @@ module level_shifter_va(vddd, gndd, vdda, gnda, in, out, outb, inb);
         I(out_bulk, out) <+ V(out_bulk, out) / rs_n;
         I(gnda, outb_bulk) <+ junction(V(gnda, outb_bulk), isd_n, nd_n, isr_n, nr_n, phit);
         I(outb_bulk, outb) <+ V(outb_bulk, outb) / rs_n;
+
+        // input junctions, off unless VDDD falls below GNDD
+        I(inb, inb_well) <+ junction(V(inb, inb_well), isd_dp, nd_dp, isr_dp, nr_dp, phit);
+        I(inb_well, vddd) <+ V(inb_well, vddd) / rs_dp;
+        I(gndd, inb_bulk) <+ junction(V(gndd, inb_bulk), isd_dn, nd_dn, isr_dn, nr_dn, phit);
+        I(inb_bulk, inb) <+ V(inb_bulk, inb) / rs_dn;
 
         // node loads
         I(out, gnda) <+ (1.0 - (1.0 - high) * couple) * c_out * ddt(V(out, gnda)) + goff * V(out, gnda);

@@ -8,6 +8,13 @@ NMN vdda gate body gnda esd_mn_m
 NBODY vdda on body gnda esd_body_m
 .ends esd_clamp
 
+.subckt esd12_clamp vddd gndd
+NDET vddd det gndd esd12_detector_m
+NCHAIN vddd det gate gndd on esd12_chain_m
+NMN vddd gate body gndd esd12_mn_m
+NBODY vddd on body gndd esd12_body_m
+.ends esd12_clamp
+
 .subckt ground_link gnda gndd
 NLINK gnda gndd ground_link_m
 .ends ground_link

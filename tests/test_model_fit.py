@@ -3,6 +3,7 @@ import pytest
 
 from mirail.model import chain, core, spice
 from mirail.model import fit as fitting
+from mirail.model.clamps import VDDA, VDDD
 from mirail.model.fit import FitError
 
 TEMP = 27.0
@@ -101,9 +102,10 @@ def test_rc_refuses_a_current_that_does_not_follow_the_detector():
 
 def test_gate_crossing_is_interpolated_and_a_gate_that_stays_low_fails():
     time = np.linspace(0, 10e-9, 101)
-    assert core.gate_crossing(time, time * 2e8) == pytest.approx(5e-9)
+    assert core.gate_crossing(time, time * 2e8, 1.0) == pytest.approx(5e-9)
+    assert core.gate_crossing(time, time * 2e8, 0.5) == pytest.approx(2.5e-9)
     with pytest.raises(FitError):
-        core.gate_crossing(time, np.full_like(time, 0.5))
+        core.gate_crossing(time, np.full_like(time, 0.5), 1.0)
 
 
 # chain and Mb
@@ -113,16 +115,16 @@ KNOWN = {"bp": 0.02, "ap": 1.55, "vtp": 0.74, "sp": 0.42, "bn": 0.034, "an": 1.2
          "gw": 5.6e-4, "gp": 0.02, "gn": 0.011, "vj": 0.8}
 
 
-def driver_curves(p, vdd=3.3, idle=1.5e-10):
+def driver_curves(p, vdd=3.3, idle=1.5e-10, clamp=VDDA):
     curves = {"vdd": vdd, "idle": idle}
-    for v in chain.SUPPLIES:
+    for v in clamp.stage_supplies:
         vg = np.arange(0, v + 1e-9, 0.05)
         curves[f"on_{v:g}"] = (vg, chain.pull_up(p, v, vg) - vg / p["rpd"])
         curves[f"off_{v:g}"] = (vg, -chain.pull_down(p, v, vg) - vg / p["rpd"])
-    for v in chain.TRANSFER_SUPPLIES:
+    for v in clamp.transfer_supplies:
         det = np.linspace(0, v, 401)
         curves[f"transfer_{v:g}"] = (det, v * chain.switch(p, v, det))
-    for v in chain.BODY_SUPPLIES:
+    for v in clamp.body_supplies:
         vb = np.arange(0, 0.9 + 1e-9, 0.05)
         curves[f"body_{v:g}"] = (vb, chain.body_drive(p, v, vb))
     supply = -np.arange(0, 5 + 1e-9, 0.05)
@@ -176,6 +178,42 @@ def test_card_names_every_parameter():
     assert "bb=0 " in merged and f"rsub={chain.MERGED_OHM:g} " in merged
     with pytest.raises(FitError):
         chain.cards(KNOWN)
+
+
+# the VDDD clamp's chain: thin oxide, switching near 0.57 of its supply
+
+KNOWN_VDDD = {"bp": 0.053, "ap": 1.54, "vtp": 0.50, "sp": 0.56, "bn": 0.073, "an": 1.30, "vtn": 0.54,
+              "sn": 0.33, "rpd": 2e3, "ka": 0.50, "kb": 0.12, "vk": 0.9, "sk": 0.1, "w0": 0.002, "ws": 0.01,
+              "bb": 1.1e-4, "ab": 1.38, "vtb": 0.58, "sb": 0.58, "gw": 0.13, "gp": 1.3, "gn": 0.74, "vj": 1.0}
+
+
+def test_vddd_chain_fit_recovers_its_driver_at_its_own_supplies():
+    p, errors = chain.fit(driver_curves(KNOWN_VDDD, vdd=1.2, clamp=VDDD), VDDD)
+    assert p["k"] == pytest.approx(float(chain.switching_point(KNOWN_VDDD, 1.2)) / 1.2, abs=0.002)
+    assert p["gq"] == pytest.approx(1.5e-10 / 1.2)
+    for key in ("ka", "vk", "bp", "vtp", "bn", "vtn", "rpd", "bb", "vtb", "gw"):
+        assert p[key] == pytest.approx(KNOWN_VDDD[key], rel=0.05), key
+    assert errors["output_stage"] < 0.01
+
+
+def test_vddd_chain_fit_tells_a_pull_down_twice_as_strong():
+    p, _ = chain.fit(driver_curves(dict(KNOWN_VDDD, bn=0.146), vdd=1.2, clamp=VDDD), VDDD)
+    assert p["bn"] == pytest.approx(0.146, rel=0.05)
+
+
+def test_vddd_chain_fit_refuses_the_vdda_families():
+    # the VDDA driver's curves lack the VDDD clamp's 0.6 V family
+    with pytest.raises(FitError):
+        chain.fit(driver_curves(KNOWN, clamp=VDDA), VDDD)
+
+
+def test_vddd_cards_carry_their_own_names():
+    values = dict(KNOWN_VDDD, tau=1e-10, gq=1e-8, rsub=2900)
+    text = chain.cards(values, clamp=VDDD)
+    assert ".model esd12_chain_m esd_chain_va (ka=0.5 " in text
+    assert ".model esd12_body_m esd_body_va (bb=0.00011 " in text
+    assert "esd_chain_m " not in text
+    assert chain.detector_card({"r": 1.5e5, "c": 1e-11}, VDDD).startswith(".model esd12_detector_m esd_detector_va ")
 
 
 def test_spreading_resistance_from_the_body_current():

@@ -15,7 +15,12 @@ CAPACITANCE = 150e-12
 # latch junctions at 27 C, near the tt fit
 JUNCTIONS = {"p": {"isd": 5e-20, "nd": 1.02, "isr": 3e-15, "nr": 1.95, "rs": 1.2e4},
              "n": {"isd": 1e-19, "nd": 0.97, "isr": 2e-12, "nr": 4.0, "rs": 900.0}}
-JUNCTION_PARAMS = {f"{name}_{kind}": value for kind, law in JUNCTIONS.items() for name, value in law.items()}
+# the input inverter's drains with VDDD below GNDD at 27 C, near the tt block run: XMPI's drain
+# junction at 87 mV a decade, XMNI in weak inversion at 69 mV a decade
+INPUTS = {"dp": {"isd": 3e-16, "nd": 1.45, "isr": 1e-20, "nr": 2.0, "rs": 1e4},
+          "dn": {"isd": 5e-12, "nd": 1.16, "isr": 1e-20, "nr": 2.0, "rs": 5e3}}
+JUNCTION_PARAMS = {f"{name}_{kind}": value for kind, law in {**JUNCTIONS, **INPUTS}.items()
+                   for name, value in law.items()}
 
 
 def link_curves(link_params):
@@ -60,9 +65,17 @@ def junction_curves(laws, temperature=LINK["tfit"]):
     return curves
 
 
+def input_curves(laws, temperature=LINK["tfit"]):
+    start, stop, step = link.INPUT_SWEEP_V
+    sweep = np.round(np.arange(start, stop + step / 2, step), 6)
+    inb = link.input_level(laws, sweep, temperature)
+    return {"ls_input_v": sweep, "ls_input_i": link.junction_law(laws["dp"], inb + sweep, temperature),
+            "ls_input_inb": inb}
+
+
 @pytest.fixture(scope="module")
 def curves():
-    return {**link_curves(LINK), **shifter_curves(SHIFTER), **junction_curves(JUNCTIONS)}
+    return {**link_curves(LINK), **shifter_curves(SHIFTER), **junction_curves(JUNCTIONS), **input_curves(INPUTS)}
 
 
 @pytest.fixture(scope="module")
@@ -201,6 +214,54 @@ def test_junction_error_takes_the_worse_output(worse):
     assert error == pytest.approx(expected, rel=0.03)
 
 
+# Where both terms of a law share one slope, the fit may split the saturation current between
+# them, so the laws are compared by their currents.
+FORWARD_V = {"dp": np.array([0.5, 0.65, 0.8]), "dn": np.array([0.15, 0.25, 0.35])}
+
+
+def law_of(params, kind):
+    return {name: params[f"{name}_{kind}"] for name in link.JUNCTION_NAMES}
+
+
+def test_input_laws_recovered(fitted):
+    params, errors = fitted
+    for kind, law in INPUTS.items():
+        expected = link.junction_law(law, FORWARD_V[kind], LINK["tfit"])
+        found = link.junction_law(law_of(params, kind), FORWARD_V[kind], LINK["tfit"])
+        assert np.allclose(found, expected, rtol=0.02), kind
+    assert errors["ls_input_inb_v"] < 1e-3
+
+
+@pytest.mark.parametrize("kind", ["dp", "dn"])
+def test_input_law_ten_times_as_strong_found(kind):
+    laws = dict(INPUTS, **{kind: dict(INPUTS[kind], isd=10 * INPUTS[kind]["isd"])})
+    curves = input_curves(laws)
+    found, error = link.fit_input(curves["ls_input_v"], curves["ls_input_i"], curves["ls_input_inb"], LINK["tfit"])
+    current = link.junction_law(found[kind], FORWARD_V[kind], LINK["tfit"])
+    assert np.allclose(current, link.junction_law(laws[kind], FORWARD_V[kind], LINK["tfit"]), rtol=0.02)
+    assert current[0] == pytest.approx(10 * link.junction_law(INPUTS[kind], FORWARD_V[kind][0], LINK["tfit"]), rel=0.02)
+    assert error < 1e-3
+
+
+def test_input_level_splits_alike_laws_in_half_and_leans_to_the_stronger():
+    sweep = np.array([0.4, 0.8, 1.2])
+    alike = {"dp": INPUTS["dn"], "dn": INPUTS["dn"]}
+    assert np.allclose(link.input_level(alike, sweep, 27.0), -sweep / 2, atol=1e-9)
+
+    # a stronger drain into VDDD pulls inb towards VDDD, a stronger one from GNDD towards GNDD
+    for kind, sign in (("dp", -1), ("dn", 1)):
+        laws = dict(alike, **{kind: dict(INPUTS["dn"], isd=100 * INPUTS["dn"]["isd"])})
+        shift = link.input_level(laws, sweep, 27.0) + sweep / 2
+        assert np.all(sign * shift > 0.05), kind
+
+
+def test_input_level_at_the_tt_block_run():
+    # VDDD 1.0 V below GNDD left inb 0.28 V below GNDD, with 67 nA through both drains
+    level = float(link.input_level(INPUTS, np.array([1.0]), 27.0)[0])
+    assert level == pytest.approx(-0.28, abs=0.02)
+    assert float(link.junction_law(INPUTS["dp"], level + 1.0, 27.0)) == pytest.approx(6.7e-8, rel=0.3)
+
+
 def test_cards(fitted):
     params, _ = fitted
     text = link.cards(params)
@@ -258,7 +319,16 @@ def garbled(curves):
         ("link_v", text), ("link_i", curves["link_i"].reshape(-1, 1)), ("ls_out_caps", caps),
         ("ls_gnda", curves["ls_gnda"][::2]), ("link_cap_f", -curves["link_cap_f"]),
         ("temperature_c", np.array([27.0, 125.0])),
-    ] + garbled_junctions(curves)
+    ] + garbled_junctions(curves) + garbled_inputs(curves)
+
+
+def garbled_inputs(curves):
+    sweep, current, inb = (curves[name] for name in ("ls_input_v", "ls_input_i", "ls_input_inb"))
+    return [
+        ("ls_input_v", sweep[::-1].copy()), ("ls_input_v", sweep * 0.5), ("ls_input_i", -current),
+        ("ls_input_i", current * 1e-3), ("ls_input_inb", -inb), ("ls_input_inb", inb - sweep),
+        ("ls_input_inb", inb[:-2]), ("ls_input_i", np.where(sweep > 1.0, np.nan, current)),
+    ]
 
 
 def garbled_junctions(curves):
@@ -348,6 +418,34 @@ def test_compiled_junctions_match_law(tmp_path, outb_high):
         conducting = law > 1e-9
         assert np.count_nonzero(conducting) > 50
         assert np.allclose(current[conducting], law[conducting], rtol=1e-3), kind
+
+
+def test_compiled_input_junctions_hold_inb_where_the_laws_balance(tmp_path):
+    osdi = spice.compile_va(spice.MODEL_DIR / "level_shifter.va", tmp_path.resolve())
+    params = {**LINK, "c": CAPACITANCE, **link.SHIFTER_FIXED, **SHIFTER, **JUNCTION_PARAMS}
+    deck = "\n".join([
+        "* level shifter module, VDDD swept below GNDD with in on GNDD",
+        link.cards(params),
+        ".option abstol=1e-15 reltol=1e-6 vntol=1e-9",
+        "Vvddd 0 vddd 0",
+        "Nls vddd 0 0 0 0 out outb inb level_shifter_m",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "dc vvddd 0 1.6 0.01",
+        "wrdata input.dat v(inb) i(vvddd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    spice.run(deck, tmp_path, "input", osdi=[osdi], kit=False)
+    table = spice.table(tmp_path / "input.dat", "v-sweep")
+    sweep = table["v-sweep"]
+    conducting = sweep >= 0.6
+    expected = link.input_level(INPUTS, sweep[conducting], LINK["tfit"])
+    assert np.allclose(table["v(inb)"][conducting], expected, atol=2e-3)
+    assert np.min(table["v(inb)"]) < -0.4
 
 
 def test_compiled_shifter_matches_twin(tmp_path):

@@ -1,4 +1,4 @@
-"""The chain and Mb of the model, fitted from the schematic esd_driver at the corner."""
+"""The chain and Mb of the model, fitted from a clamp's schematic driver at the corner."""
 
 import os
 
@@ -6,74 +6,64 @@ import numpy as np
 
 from mirail.model import fit as fitting
 from mirail.model import spice
+from mirail.model.clamps import VDDA, card_name, cell_file, corner_supply
 
-DRIVER = spice.ROOT / "cells" / "esd_driver.spice"
-
-# supplies of the output-stage and Mb families
-SUPPLIES = (1.0, 1.5, 2.0, 2.5, 3.0, 3.6, 4.5)
-BODY_SUPPLIES = (1.5, 2.0, 3.0, 4.0, 5.0)
-# body merged with gnda, as Magic extracts it
+# body merged with the ground, as Magic extracts it
 MERGED_OHM = 1e-3
-
-TRANSFER_SUPPLIES = (0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 3.6)
 
 # smoothing of the overdrive in esd_chain.va and esd_body.va
 VS = 0.05
 
 
-def corner_vdd():
-    value = os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise spice.SimulationError("SIGNOFF_VDD is not set: the model bench runs under signoff")
-    return float(value)
+def _deck(clamp, title, body, control):
+    # The driver comes from its own cell file, never from the netlist, which may hold it too.
+    lines = f"{spice.header_lines(cells=False)}\n.include {cell_file(clamp.driver)}"
+    return spice.deck(f"{clamp.driver} {title}", lines, body, control, digits=7)
 
 
-def _deck(title, body, control):
-    return spice.deck(title, f"{spice.header_lines()}\n.include {DRIVER}", body, control, digits=7)
-
-
-def runs(folder):
+def runs(folder, clamp=VDDA):
     """The driver's DC runs at the corner: output stage both ways, transfer, idle current, Mb, negative supply."""
     folder = os.fspath(folder)
-    vdd = corner_vdd()
+    vdd = corner_supply(clamp)
     curves = {"vdd": vdd}
+    driver = clamp.driver
 
     # output stage, on (det at 0) and off (det at vdda), gate forced
     for state, det in (("on", "0"), ("off", "vdda")):
-        body = f"Vdd vdda 0 1\nVg gate 0 0\nVb body 0 0\nX1 vdda {det} gate body 0 esd_driver\n"
+        body = f"Vdd vdda 0 1\nVg gate 0 0\nVb body 0 0\nX1 vdda {det} gate body 0 {driver}\n"
         control = "\n".join(
-            f"alter vdd dc = {v:g}\ndc vg 0 {v:g} 0.05\nwrdata {state}_{v:g}.dat i(vg)" for v in SUPPLIES)
-        spice.run(_deck(f"driver output stage {state}", body, control), folder, f"driver_{state}")
-        for v in SUPPLIES:
+            f"alter vdd dc = {v:g}\ndc vg 0 {v:g} 0.05\nwrdata {state}_{v:g}.dat i(vg)" for v in clamp.stage_supplies)
+        spice.run(_deck(clamp, f"output stage {state}", body, control), folder, f"driver_{state}")
+        for v in clamp.stage_supplies:
             data = spice.table(os.path.join(folder, f"{state}_{v:g}.dat"), "v-sweep")
             curves[f"{state}_{v:g}"] = (data["v-sweep"], data["i(vg)"])
 
     # first stage's transfer at each supply, and the idle current at the corner supply
-    body = "Vdd vdda 0 1\nVdet det 0 0\nVb body 0 0\nX1 vdda det gate body 0 esd_driver\n"
+    body = f"Vdd vdda 0 1\nVdet det 0 0\nVb body 0 0\nX1 vdda det gate body 0 {driver}\n"
     control = "\n".join(
         f"alter vdd dc = {v:g}\ndc vdet 0 {v:g} {v / 400:g}\nwrdata transfer_{v:g}.dat v(x1.n1)"
-        for v in TRANSFER_SUPPLIES)
+        for v in clamp.transfer_supplies)
     control += f"\nalter vdd dc = {vdd:g}\nalter vdet dc = {vdd:g}\nop\nprint i(vdd)"
-    log = spice.run(_deck("driver transfer", body, control), folder, "driver_transfer")
-    for v in TRANSFER_SUPPLIES:
+    log = spice.run(_deck(clamp, "transfer", body, control), folder, "driver_transfer")
+    for v in clamp.transfer_supplies:
         data = spice.table(os.path.join(folder, f"transfer_{v:g}.dat"), "v-sweep")
         curves[f"transfer_{v:g}"] = (data["v-sweep"], data["v(x1.n1)"])
     curves["idle"] = -spice.printed(log, "i(vdd)")
 
     # Mb into a forced body
-    body = "Vdd vdda 0 1\nVb body 0 0\nX1 vdda 0 gate body 0 esd_driver\n"
+    body = f"Vdd vdda 0 1\nVb body 0 0\nX1 vdda 0 gate body 0 {driver}\n"
     control = "\n".join(
-        f"alter vdd dc = {v:g}\ndc vb 0 0.9 0.05\nwrdata body_{v:g}.dat i(vb)" for v in BODY_SUPPLIES)
-    spice.run(_deck("driver Mb", body, control), folder, "driver_body")
-    for v in BODY_SUPPLIES:
+        f"alter vdd dc = {v:g}\ndc vb 0 0.9 0.05\nwrdata body_{v:g}.dat i(vb)" for v in clamp.body_supplies)
+    spice.run(_deck(clamp, "Mb", body, control), folder, "driver_body")
+    for v in clamp.body_supplies:
         data = spice.table(os.path.join(folder, f"body_{v:g}.dat"), "v-sweep")
         curves[f"body_{v:g}"] = (data["v-sweep"], data["i(vb)"])
 
     # negative supply, det and body held at gnda, the gate left to the driver
-    body = "Vdd vdda 0 0\nVdet det 0 0\nVb body 0 0\nX1 vdda det gate body 0 esd_driver\n"
+    body = f"Vdd vdda 0 0\nVdet det 0 0\nVb body 0 0\nX1 vdda det gate body 0 {driver}\n"
     control = """dc vdd 0 -5 -0.05
 wrdata negative.dat i(vdd) v(gate)"""
-    spice.run(_deck("driver at a negative supply", body, control), folder, "driver_negative")
+    spice.run(_deck(clamp, "at a negative supply", body, control), folder, "driver_negative")
     data = spice.table(os.path.join(folder, "negative.dat"), "v-sweep")
     curves["negative"] = (data["v-sweep"], -data["i(vdd)"], data["v(gate)"])
     return curves
@@ -132,7 +122,7 @@ def gate_negative(p, vd, iterations=80):
     return 0.5 * (low + high)
 
 
-def fit(curves):
+def fit(curves, clamp=VDDA):
     """Parameters of esd_chain.va and esd_body.va from the driver's runs, with each fit's worst error."""
     vdd = curves["vdd"]
     p = {}
@@ -141,7 +131,7 @@ def fit(curves):
     # output stage
     points = []
     for state in ("on", "off"):
-        for v in SUPPLIES:
+        for v in clamp.stage_supplies:
             vg, current = fitting.curve(*curves.get(f"{state}_{v:g}", (None, None)), f"{state} at {v:g} V")
             points.append((state == "on", np.full_like(vg, v), vg, current))
     on = np.concatenate([np.full(len(point[1]), point[0]) for point in points])
@@ -164,7 +154,7 @@ def fit(curves):
 
     # switch: the first stage's transfer at each supply, n1 over the supply as the switch's state
     points = []
-    for v in TRANSFER_SUPPLIES:
+    for v in clamp.transfer_supplies:
         det, n1 = fitting.curve(*curves.get(f"transfer_{v:g}", (None, None)), f"transfer at {v:g} V", least=10)
         if not (n1[0] > v / 2 > n1[-1]):
             raise fitting.FitError(f"transfer at {v:g} V: n1 never crosses half the supply")
@@ -191,7 +181,7 @@ def fit(curves):
 
     # Mb
     points = []
-    for v in BODY_SUPPLIES:
+    for v in clamp.body_supplies:
         vb, current = fitting.curve(*curves.get(f"body_{v:g}", (None, None)), f"Mb at {v:g} V")
         points.append((np.full_like(vb, v), vb, current))
     vd = np.concatenate([point[0] for point in points])
@@ -243,29 +233,29 @@ def card(name, module, parameters, values):
     return f".model {name} {module} ({fields} vs={VS:g})"
 
 
-def cards(p, lift=True):
+def cards(p, lift=True, clamp=VDDA):
     """The .model cards of the chain and of Mb's body drive.
 
-    lift=False stands for the extracted core, where body is merged with gnda: Mb is off and the
-    spreading resistance is shorted.
+    lift=False stands for an extracted core, where body is merged with the ground: Mb is off and
+    the spreading resistance is shorted.
     """
     body = dict(p) if lift else dict(p, bb=0.0, rsub=MERGED_OHM)
-    return "\n".join([card("esd_chain_m", "esd_chain_va", CHAIN_PARAMETERS, p),
-                      card("esd_body_m", "esd_body_va", BODY_PARAMETERS, body)])
+    return "\n".join([card(card_name(clamp, "chain"), "esd_chain_va", CHAIN_PARAMETERS, p),
+                      card(card_name(clamp, "body"), "esd_body_va", BODY_PARAMETERS, body)])
 
 
-def detector_card(rc):
-    return f".model esd_detector_m esd_detector_va (r={rc['r']:.8g} c={rc['c']:.8g})"
+def detector_card(rc, clamp=VDDA):
+    return f".model {card_name(clamp, 'detector')} esd_detector_va (r={rc['r']:.8g} c={rc['c']:.8g})"
 
 
-def rsub_deck(chip_lines):
-    return f"""array body: spreading resistance
+def rsub_deck(chip_lines, clamp=VDDA):
+    return f"""{clamp.array} body: spreading resistance
 {chip_lines}
-.include {spice.ROOT / 'cells' / 'esd_array.spice'}
+.include {cell_file(clamp.array)}
 Vd d 0 0
 Vg g 0 0
 Vb body 0 0
-X1 d g body 0 esd_array
+X1 d g body 0 {clamp.array}
 .control
 set wr_singlescale
 set wr_vecnames

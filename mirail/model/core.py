@@ -1,4 +1,4 @@
-"""Runs of the extracted core from its ports and labelled nets, and what the model takes from them."""
+"""Runs of a clamp's core from the netlist, extracted where it is drawn, through its ports and labelled nets."""
 
 import os
 
@@ -6,6 +6,7 @@ import numpy as np
 
 from mirail.model import fit as fitting
 from mirail.model import spice
+from mirail.model.clamps import VDDA
 
 # supply step for the detector's RC: small, so the chain stays off
 STEP_V = 0.2
@@ -18,59 +19,60 @@ PATH_RISE = 100e-9
 # fast supply edge for the chain's lag
 EDGE_A = 0.3
 EDGE_RECORD = 30e-9
-GATE_LEVEL_V = 1.0
+
 
 # the rail as the benches have it: decoupling, and the array wiring on both sides
-RAIL = """XCDEC vdda 0 cap_cmim w=182.6u l=182.6u
-XRWA vdda vdda_clamp Rparasitic R=0.04
-XRWG gnda_clamp 0 Rparasitic R=0.04
-Vclamp vdda_clamp vdda_port 0
-XCLAMP vdda_port gnda_clamp esd_clamp
+def rail(clamp):
+    return f"""XCDEC rail 0 cap_cmim w={clamp.decoupling} l={clamp.decoupling}
+XRWA rail rail_clamp Rparasitic R=0.04
+XRWG ground_clamp 0 Rparasitic R=0.04
+Vclamp rail_clamp rail_port 0
+XCLAMP rail_port ground_clamp {clamp.cell}
 """
 
 
-def rc_deck(chip_lines, vdd):
-    body = f"""Vsup vdda_port 0 pwl 0 {vdd} 1u {vdd} 1.001u {vdd + STEP_V}
-XCLAMP vdda_port 0 esd_clamp"""
+def rc_deck(chip_lines, vdd, clamp=VDDA):
+    body = f"""Vsup rail_port 0 pwl 0 {vdd} 1u {vdd} 1.001u {vdd + STEP_V}
+XCLAMP rail_port 0 {clamp.cell}"""
     control = f"""tran 2n {1e-6 + RC_RECORD} 0 20n
 wrdata rc.dat i(vsup) v(xclamp.det)"""
-    return spice.deck("extracted core: supply step for the detector", chip_lines, body, control)
+    return spice.deck(f"{clamp.cell}: supply step for the detector", chip_lines, body, control)
 
 
-def path_deck(chip_lines):
-    body = f"""Iforce 0 vdda pwl 0 0 {PATH_RISE} {PATH_PEAK_A}
-{RAIL}"""
+def path_deck(chip_lines, clamp=VDDA):
+    body = f"""Iforce 0 rail pwl 0 0 {PATH_RISE} {PATH_PEAK_A}
+{rail(clamp)}"""
     control = f"""tran 0.2n {PATH_RISE} 0 0.5n
-wrdata path.dat v(vdda_port) v(gnda_clamp) v(xclamp.gate) i(vclamp)"""
-    return spice.deck("extracted core: current ramp along Mn's operating path", chip_lines, body, control)
+wrdata path.dat v(rail_port) v(ground_clamp) v(xclamp.gate) i(vclamp)"""
+    return spice.deck(f"{clamp.cell}: current ramp along Mn's operating path", chip_lines, body, control)
 
 
-def edge_deck(chip_lines):
-    body = f"""Iforce 0 vdda pwl 0 0 1n {EDGE_A}
-{RAIL}"""
+def edge_deck(chip_lines, clamp=VDDA):
+    body = f"""Iforce 0 rail pwl 0 0 1n {EDGE_A}
+{rail(clamp)}"""
     control = f"""tran 0.02n {EDGE_RECORD} 0 0.05n
-wrdata edge.dat v(vdda) v(xclamp.gate)"""
-    return spice.deck("extracted core: fast supply edge", chip_lines, body, control)
+wrdata edge.dat v(rail) v(xclamp.gate)"""
+    return spice.deck(f"{clamp.cell}: fast supply edge", chip_lines, body, control)
 
 
-def runs(folder, vdd):
-    """The extracted core's runs: supply step, current ramp, fast edge."""
+def runs(folder, vdd, clamp=VDDA):
+    """The core's runs on the netlist: supply step, current ramp, fast edge."""
     folder = os.fspath(folder)
     chip = spice.header_lines()
     curves = {}
 
-    spice.run(rc_deck(chip, vdd), folder, "core_rc")
+    spice.run(rc_deck(chip, vdd, clamp), folder, "core_rc")
     data = spice.table(os.path.join(folder, "rc.dat"), "time")
     curves["rc"] = (data["time"], -data["i(vsup)"], data["v(xclamp.det)"])
 
-    spice.run(path_deck(chip), folder, "core_path")
+    spice.run(path_deck(chip, clamp), folder, "core_path")
     data = spice.table(os.path.join(folder, "path.dat"), "time")
-    curves["path"] = (data["v(vdda_port)"] - data["v(gnda_clamp)"],
-                      data["v(xclamp.gate)"] - data["v(gnda_clamp)"], data["i(vclamp)"])
+    curves["path"] = (data["v(rail_port)"] - data["v(ground_clamp)"],
+                      data["v(xclamp.gate)"] - data["v(ground_clamp)"], data["i(vclamp)"])
 
-    spice.run(edge_deck(chip), folder, "core_edge")
+    spice.run(edge_deck(chip, clamp), folder, "core_edge")
     data = spice.table(os.path.join(folder, "edge.dat"), "time")
-    curves["edge"] = (data["time"], data["v(vdda)"], data["v(xclamp.gate)"])
+    curves["edge"] = (data["time"], data["v(rail)"], data["v(xclamp.gate)"])
     return curves
 
 
@@ -96,7 +98,7 @@ def fit_rc(time, current, det, supply, step_at=1e-6, settle=2e-6):
     return {"r": float(r), "c": float(tau / r), "tau": float(tau)}
 
 
-def gate_crossing(time, gate, level=GATE_LEVEL_V):
+def gate_crossing(time, gate, level):
     """First time the gate passes level."""
     time, gate = fitting.curve(time, gate, "gate after the edge", least=10)
     above = np.nonzero(gate >= level)[0]

@@ -61,8 +61,15 @@ JUNCTION_BOUNDS = {"isd": (1e-35, 1e-3), "nd": (0.5, 3.0), "isr": (1e-35, 1e-3),
                    "rs": (1.0, 1e7)}
 JUNCTION_EVALUATIONS = 500
 
+# The input inverter's drains, when VDDD falls below GNDD with in at GNDD: XMPI's drain into its
+# n-well on VDDD ("dp"), and XMNI from GNDD ("dn"), whose gate at GNDD opens in weak inversion
+# before its drain junction would. VDDD is swept below GNDD and inb is probed.
+INPUT_KINDS = ("dp", "dn")
+INPUT_SWEEP_V = (0.0, 2.0, 5e-3)
+INPUT_REACH_V = 1.6
+
 # fixed parts of the level shifter card
-SHIFTER_FIXED = {"vslope": 0.08, "glow": 1e-3, "vtn": 0.7, "ginv": 1e-3, "vinv": 0.4, "goff": 1e-12}
+SHIFTER_FIXED = {"vslope": 0.08, "glow": 1e-3, "vtn": 0.7, "ginv": 1e-3, "vinv": 0.4, "sinv": 0.02, "goff": 1e-12}
 
 LINK_NAMES = ("beta", "vto", "slope", "theta", "isd", "nd", "isr", "nr", "rs")
 LOG_NAMES = ("beta", "isd", "isr")
@@ -214,9 +221,9 @@ def shifter_response(shifter, time, vdda, gnda, gate):
 
 def inverter_level(vddd, gndd, in_node):
     """Static output of the module's input inverter."""
-    ginv, vinv, vslope, goff = (SHIFTER_FIXED[name] for name in ("ginv", "vinv", "vslope", "goff"))
-    up = ginv * _step((vddd - in_node - vinv) / vslope) + goff
-    down = ginv * _step((in_node - gndd - vinv) / vslope) + goff
+    ginv, vinv, sinv, goff = (SHIFTER_FIXED[name] for name in ("ginv", "vinv", "sinv", "goff"))
+    up = ginv * _step((vddd - in_node - vinv) / sinv) + goff
+    down = ginv * _step((in_node - gndd - vinv) / sinv) + goff
     return (up * vddd + down * gndd) / (up + down)
 
 
@@ -307,7 +314,7 @@ def shifter_caps_deck():
 def shifter_junctions_deck():
     start, stop, step = JUNCTION_SWEEP_V
     lines = [
-        "* level shifter junctions: VDDA swept below the outputs, then GNDA above them",
+        "* level shifter junctions: VDDA swept below the outputs, GNDA above them, then VDDD below GNDD",
         spice.header_lines(),
         "",
         "* Both sources are written from 0 to the rail, so each sweep gives the forward bias.",
@@ -316,6 +323,11 @@ def shifter_junctions_deck():
         "Vout out 0 0",
         "Voutb outb 0 0",
         "XLS 0 0 vdda gnda 0 out outb level_shifter",
+        "* a second copy for the input inverter, VDDD swept below GNDD with in on GNDD",
+        "Vvddd 0 vddd 0",
+        "Vouti outi 0 0",
+        "Voutbi outbi 0 0",
+        "XLI vddd 0 0 0 0 outi outbi level_shifter",
         "",
         ".control",
         "set wr_singlescale",
@@ -325,6 +337,9 @@ def shifter_junctions_deck():
     for kind, rail in JUNCTION_KINDS.items():
         lines.append(f"dc v{rail} {start:g} {stop:g} {step:g}")
         lines.append(f"wrdata shifter_junction_{kind}.dat i(vout) i(voutb)")
+    start, stop, step = INPUT_SWEEP_V
+    lines.append(f"dc vvddd {start:g} {stop:g} {step:g}")
+    lines.append("wrdata shifter_junction_input.dat i(vvddd) v(xli.inb)")
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -381,6 +396,10 @@ def runs(folder):
         curves[f"ls_junction_{kind}_v"] = sweep["v-sweep"]
         for tip in TIPS:
             curves[f"ls_junction_{kind}_{tip}"] = sign * sweep[f"i(v{tip})"]
+    sweep = spice.table(folder / "shifter_junction_input.dat", "v-sweep")
+    curves["ls_input_v"] = sweep["v-sweep"]
+    curves["ls_input_i"] = -sweep["i(vvddd)"]
+    curves["ls_input_inb"] = sweep["v(xli.inb)"]
 
     spice.run(shifter_stress_deck(), folder, "shifter_stress")
     stress = spice.table(folder / "shifter_stress.dat", "time")
@@ -451,6 +470,23 @@ def _junction_curves(curves, kind):
             raise FitError(f"{name}_{tip} does not reach {JUNCTION_LEAST_A:g} A")
         currents[tip] = current
     return voltage, currents
+
+
+def _input_curves(curves):
+    """The input inverter's sweep: VDDD below GNDD (V), the current through inb (A) and inb (V)."""
+    sweep = _curve(curves, "ls_input_v", least=50)
+    _increasing(sweep, "ls_input_v")
+    if sweep[0] > LOW_V or sweep[-1] < INPUT_REACH_V:
+        raise FitError(f"ls_input_v does not span {LOW_V:g} to {INPUT_REACH_V:g} V")
+    current = _curve(curves, "ls_input_i", sweep.size)
+    inb = _curve(curves, "ls_input_inb", sweep.size)
+    if current.min() < -FLOOR_A:
+        raise FitError(f"ls_input_i flows against VDDD ({current.min():.3g} A)")
+    if current.max() < JUNCTION_LEAST_A:
+        raise FitError(f"ls_input_i does not reach {JUNCTION_LEAST_A:g} A")
+    if np.any(inb > 1e-3) or np.any(inb < -sweep - 1e-3):
+        raise FitError("ls_input_inb leaves the span from VDDD to GNDD")
+    return sweep, current, inb
 
 
 # link fit
@@ -608,6 +644,33 @@ def junction_error(law, voltage, currents, temperature):
     return worst
 
 
+def input_level(laws, sweep, temperature):
+    """inb where the current of XMPI's drain into VDDD equals that of XMNI from GNDD, with VDDD
+    sweep volts below GNDD at 0 V (bisection, fixed count)."""
+    sweep = np.asarray(sweep, dtype=float)
+    low, high = -sweep, np.zeros_like(sweep)
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        into_vddd = junction_law(laws["dp"], middle + sweep, temperature)
+        from_gndd = junction_law(laws["dn"], -middle, temperature)
+        above = into_vddd > from_gndd
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return (low + high) / 2
+
+
+def fit_input(sweep, current, inb, temperature):
+    """Both laws of the input inverter's drains, each fitted to its own forward voltage, and the
+    worst error of inb that they give together, over the sweep up to INPUT_REACH_V."""
+    laws = {"dp": fit_junction(inb + sweep, {"inb": current}, temperature),
+            "dn": fit_junction(-inb, {"inb": current}, temperature)}
+    inside = (sweep <= INPUT_REACH_V) & (current >= FLOOR_A)
+    if np.count_nonzero(inside) < 10:
+        raise FitError(f"fewer than 10 points of the input sweep above {FLOOR_A:g} A")
+    error = float(np.abs(input_level(laws, sweep[inside], temperature) - inb[inside]).max())
+    return laws, error
+
+
 # level shifter fit
 
 def _shifter_curves(curves):
@@ -691,6 +754,7 @@ def fit(curves):
     capacitance = _curve(curves, "link_cap_f", bias.size)
     time, rails, copies = _shifter_curves(curves)
     junction_curves = {kind: _junction_curves(curves, kind) for kind in JUNCTION_KINDS}
+    input_curves = _input_curves(curves)
 
     link_capacitance = fit_capacitance(bias, capacitance)
     link = fit_link(voltage, current, temperature)
@@ -702,6 +766,9 @@ def fit(curves):
         law = fit_junction(junction_v, junction_i, temperature)
         params |= {f"{name}_{kind}": value for name, value in law.items()}
         junction_errors[kind] = junction_error(law, junction_v, junction_i, temperature)
+    input_laws, input_error = fit_input(*input_curves, temperature)
+    for kind, law in input_laws.items():
+        params |= {f"{name}_{kind}": value for name, value in law.items()}
 
     report = link_errors(link, voltage, current)
     errors = {"worst_decade": report["worst_decade"]}
@@ -714,6 +781,7 @@ def fit(curves):
     errors["ls_low_v"] = shifter_errors["low_max_error_v"]
     for kind, value in junction_errors.items():
         errors[f"ls_junction_{kind}_v"] = value
+    errors["ls_input_inb_v"] = input_error
     return params, errors
 
 
@@ -727,7 +795,7 @@ def cards(params):
     """The .model lines of both modules."""
     link_order = LINK_NAMES + ("c", "tfit")
     shifter_order = (SHIFTER_NAMES + tuple(SHIFTER_FIXED) + tuple(f"c_{node}" for node in CAP_NODES)
-                     + tuple(f"{name}_{kind}" for kind in JUNCTION_KINDS for name in JUNCTION_NAMES)
+                     + tuple(f"{name}_{kind}" for kind in (*JUNCTION_KINDS, *INPUT_KINDS) for name in JUNCTION_NAMES)
                      + ("tfit", "outb_high"))
     missing = [key for key in link_order + shifter_order if key not in params]
     if missing:

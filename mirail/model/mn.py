@@ -1,4 +1,4 @@
-"""Mn of the model: esd_mn_va fitted from block runs of the schematic esd_array at the corner."""
+"""Mn of the model: esd_mn_va fitted from block runs of a clamp's schematic array at the corner."""
 
 import os
 
@@ -7,9 +7,8 @@ from scipy.optimize import least_squares
 from scipy.special import wrightomega
 
 from mirail.model import spice
+from mirail.model.clamps import VDDA, cell_file
 from mirail.model.fit import FitError
-
-ARRAY = spice.ROOT / "cells" / "esd_array.spice"
 
 # block run grid
 DRAIN_STEP = 0.05
@@ -34,20 +33,22 @@ BODY_SMOOTH = 0.05
 
 # block runs
 
-def _deck(title, body, control):
-    return spice.deck(title, f"{spice.header_lines()}\n.include {ARRAY}", body, control, digits=8)
+def _deck(array, title, body, control):
+    # The array comes from its own cell file, never from the netlist, which may hold it too.
+    lines = f"{spice.header_lines(cells=False)}\n.include {cell_file(array)}"
+    return spice.deck(f"{array} {title}", lines, body, control, digits=8)
 
 
-def _dc_runs(folder):
+def _dc_runs(folder, array):
     # XRSUB's own current is saved and taken out of the body current, which is then Mn's alone.
-    body = """Vd d 0 0
+    body = f"""Vd d 0 0
 Vg g 0 0
 Vb b 0 0
-XA d g b 0 esd_array
+XA d g b 0 {array}
 * gate on drain
 Vt t 0 0
 Vtb tb 0 0
-XT t t tb 0 esd_array"""
+XT t t tb 0 {array}"""
     control = ["save i(vd) i(vb) i(vt) i(vtb) @r.xa.xrsub.r1[i] @r.xt.xrsub.r1[i]"]
     sweep = f"{DRAIN_START:g} {DRAIN_STOP:g} {DRAIN_STEP:g}"
     names = []
@@ -62,7 +63,7 @@ XT t t tb 0 esd_array"""
         control += [f"alter vtb dc = {vb:g}", f"dc vt {sweep}",
                     f"wrdata {name}.dat i(vt) i(vtb) @r.xt.xrsub.r1[i]"]
         names.append((name, None, vb, True))
-    spice.run(_deck("esd_array drain sweeps", body, "\n".join(control)), folder, "mn_dc")
+    spice.run(_deck(array, "drain sweeps", body, "\n".join(control)), folder, "mn_dc")
 
     sweeps, tied = [], []
     for name, vg, vb, is_tied in names:
@@ -79,14 +80,14 @@ XT t t tb 0 esd_array"""
     return np.vstack(sweeps), np.vstack(tied)
 
 
-def _cap_runs(folder):
+def _cap_runs(folder, array):
     # three copies at one bias, the small signal on the gate, drain or body of one each
     body = []
     for copy in ("g", "d", "b"):
         for terminal in ("d", "g", "b"):
             small = " ac 1" if terminal == copy else ""
             body.append(f"V{copy}{terminal} {copy}{terminal} 0 dc 0{small}")
-        body.append(f"X{copy} {copy}d {copy}g {copy}b 0 esd_array")
+        body.append(f"X{copy} {copy}d {copy}g {copy}b 0 {array}")
     points = [(vd, vg, 0.0) for vd in CAP_DRAINS for vg in CAP_GATES]
     points += [(0.0, 0.0, vb) for vb in CAP_BODIES]
     control = []
@@ -104,7 +105,7 @@ def _cap_runs(folder):
             "let cbg = imag(i(vgb)) / w",
             f"wrdata cap_{number}.dat cgg cgd cbd cbb cbg",
         ]
-    spice.run(_deck("esd_array capacitances", "\n".join(body), "\n".join(control)), folder, "mn_ac")
+    spice.run(_deck(array, "capacitances", "\n".join(body), "\n".join(control)), folder, "mn_ac")
 
     rows = []
     for number, (vd, vg, vb) in enumerate(points):
@@ -114,12 +115,12 @@ def _cap_runs(folder):
     return np.array(rows)
 
 
-def runs(folder):
-    """Block runs of esd_array at the corner: drain sweeps, the tied sweeps, and capacitances."""
+def runs(folder, clamp=VDDA):
+    """Block runs of the clamp's array at the corner: drain sweeps, the tied sweeps, and capacitances."""
     folder = os.fspath(folder)
     os.makedirs(folder, exist_ok=True)
-    sweeps, tied = _dc_runs(folder)
-    return {"sweep": sweeps, "tied": tied, "cap": _cap_runs(folder)}
+    sweeps, tied = _dc_runs(folder, clamp.array)
+    return {"sweep": sweeps, "tied": tied, "cap": _cap_runs(folder, clamp.array)}
 
 
 # law

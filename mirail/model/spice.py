@@ -129,6 +129,16 @@ option numdgt={digits}
 """
 
 
+def netlist():
+    """Path of signoff's netlist of the cells, $SIGNOFF_NETLIST."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise SimulationError("SIGNOFF_NETLIST is not set: the model bench runs under signoff")
+    if not Path(path).is_file():
+        raise SimulationError(f"SIGNOFF_NETLIST: {path} is missing")
+    return Path(path).resolve()
+
+
 def header_lines(cells=True):
     """The corner's models, temperature and options, and the cells (cells=True), from signoff's files."""
     lines = []

@@ -38,4 +38,4 @@ The -2 kV VDDA-to-GNDD case rose from 4.0 % to 6.4 % at ss_hot and from 3.2 % to
 
 ## Operating point at -40 C
 
-At ss_cold the fitted junctions conduct almost nothing at zero bias, and GNDA floats in the VDDA-to-GNDD cases. The model's chip then found no operating point in 100 Newton steps, and the gmin, source-stepping and transient fallbacks failed too. The operating point is not all zeros, because the chain module's junction knee passes about 5.6 pA at zero supply (model clamp alone at ss_cold, operating point). The model bench now gives the matrix decks `itl1=1000` beside the 1e12 ohm shunt. With that, every model matrix case reaches its operating point in Newton at all four corners. Before the change, four of the ss_cold cases had only reached it through the transient fallback.
+At ss_cold the fitted junctions conduct almost nothing at zero bias, and GNDA floats in the VDDA-to-GNDD cases. The model's chip then found no operating point in 100 Newton steps, and the gmin, source-stepping and transient fallbacks failed too. The operating point is not all zeros, because the chain module's junction knee passes about 5.6 pA at zero supply (model clamp alone at ss_cold, operating point). The model bench then gave the matrix decks `itl1=1000` beside the 1e12 ohm shunt, and every model case of the six reached its operating point in Newton at all four corners. Before that change, four of the ss_cold cases had only reached it through the transient fallback. With both clamps in the chip this was no longer enough, and the model's matrix decks now start from every node at 0 V (doc/notes/model-operating-point-cold.md).
