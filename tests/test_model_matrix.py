@@ -208,3 +208,23 @@ def test_worse_state_of_unlike_runs_fails():
 def test_an_unknown_case_fails(tmp_path):
     with pytest.raises(ValueError):
         matrix.run_case("vdda_vdda_pos", tmp_path, "* cells")
+
+
+# the model's decks
+
+def test_model_deck_starts_from_zero_when_asked():
+    text = matrix.deck("vddd_gndd_neg", "* cells", matrix.MODEL, initial_zero=True)
+    assert text.count("\ntran 0.1n 2e-06 0 1n uic\n") == 1
+    assert " uic" not in matrix.deck("vddd_gndd_neg", "* cells", matrix.MODEL)
+
+
+def test_model_deck_saves_no_driver_node():
+    text = matrix.deck("vdda_vddd_pos", "* cells", matrix.MODEL, initial_zero=True)
+    assert "v(xout.xclamp12.det)" in text and "v(xoutb.xls.inb)" in text
+    assert ".xdrv." not in text.split(".control")[1]
+
+
+def test_model_deck_with_another_transient_fails(monkeypatch):
+    monkeypatch.setattr(transistors, "deck", lambda *args: "* chip\n.control\ntran 0.1n 1u\n.endc\n")
+    with pytest.raises(spice.SimulationError):
+        matrix.deck("vdda_vddd_pos", "* cells", matrix.MODEL, initial_zero=True)
