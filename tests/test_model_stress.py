@@ -26,6 +26,12 @@ def test_vddd_deck_records_pads_and_currents_alone():
     assert "XCLAMPA vdda_clamp gnda_clamp esd_clamp" in deck
 
 
+
+def test_vddd_deck_starts_from_zero_when_asked():
+    assert "\ntran 0.1n 2u 0 1n uic\n" in stress.vddd_deck("* the chip", initial_zero=True)
+    assert " uic" not in stress.vddd_deck("* the chip")
+
+
 BENCH = """* a bench
 .include ../cells/esd12_clamp.spice
 R1 a 0 1

@@ -28,6 +28,11 @@ CHIP_CELLS = ("esd_clamp", "esd12_clamp", "reverse_diode", "ground_link", "level
 # the chain's lag: bisection over log(tau), a fixed count
 TAU_RANGE = (1e-11, 2e-8)
 TAU_STEPS = 14
+# The edge deck prints every 0.02 ns, so crossings closer than that do not tell two lags apart.
+TAU_TOLERANCE_S = 0.02e-9
+
+# every node of the model's chip keeps a DC path
+SHUNT = "\n.option rshunt=1e12"
 
 RAMP_RISES = (("1ms", 1e-3), ("100us", 1e-4))
 
@@ -143,16 +148,27 @@ def fit_tau(folder, fitted, others, osdi):
     others are every card but this clamp's chain and body.
     """
     clamp, parts, target = fitted["clamp"], fitted["parts"], fitted["target"]
+
+    def cross(tau, name):
+        trial = dict(fitted, parts=dict(parts, tau=tau))
+        cards = write_cards(Path(folder) / "cards.spice", others + [chain_cards(trial)])
+        run = Path(folder) / name
+        spice.run(core.edge_deck(model_lines(cards), clamp), run, "edge", osdi=osdi)
+        data = spice.table(run / "edge.dat", "time")
+        return core.gate_crossing(data["time"], data["v(xclamp.gate)"], clamp.gate_level)
+
+    # Where the shortest lag already meets the netlist's time, the gate is set by the output stage
+    # and a longer lag cannot be told from it on this edge. It would only delay a chain that starts
+    # from zero, as the matrix's does, so the shortest is kept.
+    shortest = cross(TAU_RANGE[0], "shortest")
+    if shortest >= target - TAU_TOLERANCE_S:
+        return TAU_RANGE[0], shortest
+
     low, high = math.log(TAU_RANGE[0]), math.log(TAU_RANGE[1])
     crossing = {}
     for step in range(TAU_STEPS):
         tau = math.exp(0.5 * (low + high))
-        trial = dict(fitted, parts=dict(parts, tau=tau))
-        cards = write_cards(Path(folder) / "cards.spice", others + [chain_cards(trial)])
-        run = Path(folder) / f"step{step}"
-        spice.run(core.edge_deck(model_lines(cards), clamp), run, "edge", osdi=osdi)
-        data = spice.table(run / "edge.dat", "time")
-        crossing[tau] = core.gate_crossing(data["time"], data["v(xclamp.gate)"], clamp.gate_level)
+        crossing[tau] = cross(tau, f"step{step}")
         if crossing[tau] > target:
             high = math.log(tau)
         else:
@@ -240,7 +256,9 @@ def run(folder, out=print):
     clock("VDDA stress")
 
     # VDDD: the +2 kV and -2 kV stresses of hbm_vddd_gndd on the model and on the transistors
-    model = stress.vddd_hbm(folder / "hbm_vddd_model", model_lines(cards), osdi)
+    # The model's whole chip found no operating point at ss_cold once esd12_clamp was extracted, as
+    # the matrix's had, so it starts from every node at 0 V as the matrix does.
+    model = stress.vddd_hbm(folder / "hbm_vddd_model", model_lines(cards) + SHUNT, osdi, initial_zero=True)
     reference = stress.vddd_hbm(folder / "hbm_vddd_transistors", transistors)
     figures |= {"vddd_peak_error_pct": error_pct(model["peak_v"], reference["peak_v"]),
                 "model_vddd_peak_v": model["peak_v"],
@@ -250,7 +268,7 @@ def run(folder, out=print):
                 "model_vddd_negative_peak_v": model["negative_peak_v"],
                 "transistors_vddd_negative_peak_v": reference["negative_peak_v"]}
     if fitted[VDDD]["merged"]:
-        model = stress.vddd_hbm(folder / "hbm_vddd_model_lift", model_lines(lifted), osdi)
+        model = stress.vddd_hbm(folder / "hbm_vddd_model_lift", model_lines(lifted) + SHUNT, osdi, initial_zero=True)
         schematic = stress.vddd_hbm(folder / "hbm_vddd_schematic", schematic_lines(CHIP_CELLS))
         figures |= {"vddd_lift_peak_error_pct": error_pct(model["peak_v"], schematic["peak_v"]),
                     "model_vddd_lift_peak_v": model["peak_v"], "schematic_vddd_peak_v": schematic["peak_v"]}
@@ -284,7 +302,7 @@ def run(folder, out=print):
         shifter = link.cards(dict(link_parts, outb_high=state))
         lines = write_cards(folder / f"cards_outb_high_{state}.spice",
                             [shifter] + [card for card in fixed if card != link_cards] + chains)
-        states[f"outb {'high' if state else 'low'}"] = model_lines(lines) + "\n.option rshunt=1e12"
+        states[f"outb {'high' if state else 'low'}"] = model_lines(lines) + SHUNT
     limits = matrix.oxide_limits()
     partly = ", ".join(device.name for device in matrix.MODEL.partly_measured)
     left = ", ".join(device.name for device in matrix.MODEL.left_out)

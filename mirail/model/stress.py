@@ -40,10 +40,11 @@ VDDD_SIGNALS = {"pad": "v({copy}.vddd_pad)", "gndd": "v({copy}.gndd)", "stress":
                 "iclamp": "i(v.{copy}.vclamp)"}
 
 
-def vddd_deck(chip_lines):
+def vddd_deck(chip_lines, initial_zero=False):
     """The hbm_vddd_gndd bench with a control block that records the pads and currents alone.
 
     The bench's own block also saves the VDDD clamp's inner nodes, which the model does not have.
+    initial_zero starts the transient from every node at 0 V.
     """
     deck = bench_deck("hbm_vddd_gndd", chip_lines)
     blocks = CONTROL.findall(deck)
@@ -60,7 +61,7 @@ def vddd_deck(chip_lines):
     for copy in VDDD_COPIES:
         vectors = " ".join(signal.format(copy=copy) for signal in VDDD_SIGNALS.values())
         lines.append(f"save {vectors}")
-    lines += [runs[0], "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    lines += [runs[0] + (" uic" if initial_zero else ""), "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for copy in VDDD_COPIES:
         vectors = " ".join(signal.format(copy=copy) for signal in VDDD_SIGNALS.values())
         lines.append(f"wrdata hbm_vddd_gndd_{copy}.dat {vectors}")
@@ -88,9 +89,9 @@ def vddd_figures(folder, stop=2e-6):
             "negative_peak_v": -lowest}
 
 
-def vddd_hbm(folder, chip_lines, osdi=()):
+def vddd_hbm(folder, chip_lines, osdi=(), initial_zero=False):
     """The hbm_vddd_gndd bench on the chip of chip_lines; returns its peaks."""
-    spice.run(vddd_deck(chip_lines), folder, "hbm_vddd_gndd", osdi=osdi)
+    spice.run(vddd_deck(chip_lines, initial_zero), folder, "hbm_vddd_gndd", osdi=osdi)
     return vddd_figures(folder)
 
 
