@@ -110,24 +110,29 @@ fold: setup
 		signoff sim $(SWEEPS) fold --corner $$corner --samples 0 -j 1 --out build/fold/$$corner || exit 1; \
 	done
 
-# Outside CI: every bench at the four corners on the extracted core (the model bench with them) and
-# on the schematic, then doc/datasheet.md from doc/datasheet.template.md and the plots it shows.
+# Outside CI: every bench at the four corners on the extracted blocks (the matrix and model benches
+# with them), esd12_clamp's own clamp bench, and every bench but those two on the schematic, then
+# doc/datasheet.md from doc/datasheet.template.md and the plots it shows.
 # A missed row is recorded in the datasheet, not fatal; a run that printed nothing fails the generator.
 CORNERS := tt,ss_cold,ss_hot,ff_hot
-BENCHES := hbm_vdda_gnda ramp recovery standby hbm_vdda_gndd glink scheme loop ls_switch
+BENCHES := hbm_vdda_gnda ramp recovery standby hbm_vdda_gndd glink scheme loop ls_switch \
+	hbm_vddd_gndd ramp_vddd recovery_vddd standby_vddd loop_vddd
 DATASHEET_RUNS := build/datasheet
 
 datasheet-runs: setup folded
 	rm -rf $(DATASHEET_RUNS) && mkdir -p $(DATASHEET_RUNS)
-	signoff sim signoff/mirail.toml $(BENCHES) model --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	signoff sim signoff/mirail.toml $(BENCHES) matrix model --corner $(CORNERS) --samples 0 -j $(JOBS) \
 		--out $(DATASHEET_RUNS)/extracted > $(DATASHEET_RUNS)/extracted.log 2>&1 \
 		|| echo "extracted: signoff sim exited non-zero; the generator reads what it printed"
+	signoff sim signoff/esd12_clamp.toml hbm_vddd_clamp --corner $(CORNERS) --samples 0 -j $(JOBS) \
+		--out $(DATASHEET_RUNS)/esd12_clamp > $(DATASHEET_RUNS)/esd12_clamp.log 2>&1 \
+		|| echo "esd12_clamp: signoff sim exited non-zero; the generator reads what it printed"
 	signoff sim signoff/mirail.toml $(BENCHES) --corner $(CORNERS) --samples 0 --schematic -j $(JOBS) \
 		--out $(DATASHEET_RUNS)/schematic > $(DATASHEET_RUNS)/schematic.log 2>&1 \
 		|| echo "schematic: signoff sim exited non-zero; the generator reads what it printed"
 
 datasheet: datasheet-runs
-	$(VENV)/bin/python -m mirail.datasheet $(DATASHEET_RUNS) doc/datasheet.template.md doc/datasheet.md
+	$(VENV)/bin/python -m mirail.datasheet $(DATASHEET_RUNS) doc/datasheet.template.md doc/datasheet.md --gds build/gds
 
 clean:
 	rm -rf build

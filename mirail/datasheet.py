@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from mirail.measure import WaveformError, read_waveform  # noqa: E402
-from mirail.model.matrix import CASES, describe  # noqa: E402
+from mirail import matrix as chip_matrix  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
@@ -26,7 +26,10 @@ OXIDE_LIMIT_V = 8.0
 PEAK_BOUND_PCT = 10
 OXIDE_BOUND_PCT = 20
 
-EXTRACTED_RUN = "`make datasheet-runs`, extracted core (`signoff sim signoff/mirail.toml ... --corner tt,ss_cold,ss_hot,ff_hot`)"
+EXTRACTED_RUN = ("`make datasheet-runs`, extracted blocks (`signoff sim signoff/mirail.toml ... "
+                 "--corner tt,ss_cold,ss_hot,ff_hot`)")
+CLAMP12_RUN = ("`make datasheet-runs`, esd12_clamp's own configuration (`signoff sim signoff/esd12_clamp.toml "
+               "hbm_vddd_clamp --corner tt,ss_cold,ss_hot,ff_hot`), extracted core")
 SCHEMATIC_RUN = "`make datasheet-runs`, schematic (the same with `--schematic`)"
 
 
@@ -59,6 +62,7 @@ def read_figures(run):
             raise DatasheetError(f"{folder}: the run printed no figure")
         # The loop runs at two tail currents a corner, and only its margins are quoted, so the smaller
         # of the two is kept.
+        figures[(folder.parent.name, folder.name)] = values
         key = (folder.parent.name, corner)
         if key in figures:
             values = {name: min(figures[key].get(name, x), x) for name, x in values.items()}
@@ -115,57 +119,139 @@ RESULTS = [
 ]
 
 
-def results(schematic, extracted):
+# the VDDD clamp's rows; a run folder's suffix picks one supply where the bench runs at two
+VDDD_RESULTS = [
+    ("Peak VDDD-GNDD, +2 kV HBM, 2 us record (V)", "", "hbm_vddd_gndd", "peak_v", "model_vddd_peak_v"),
+    ("Worst thin oxide, +2 kV VDDD to GNDD (V)", "at most 2.9", "hbm_vddd_gndd", "thin_oxide_max_v", None),
+    ("Clamp current at the stress-current peak (A)", "at least 1.2", "hbm_vddd_gndd", "iclamp_at_peak_a",
+     "model_vddd_iclamp_at_peak_a"),
+    ("Peak VDDD-GNDD, -2 kV HBM (V)", "", "hbm_vddd_gndd", "negative_peak_v", "model_vddd_negative_peak_v"),
+    ("Clamp current on the 0.1 ms ramp to 1.32 V (uA)", "at most 20", "ramp_vddd", "iclamp_max_ua",
+     "model_vddd_ramp_100us_iclamp_max_ua"),
+    ("Clamp current on the 1 ms ramp to 1.32 V (uA)", "at most 20 (model)", None, None,
+     "model_vddd_ramp_1ms_iclamp_max_ua"),
+    ("Clamp current from 10 us after a powered stress (uA)", "at most 20", "recovery_vddd", "iclamp_after_10us_ua",
+     None),
+    ("Worst thin oxide, +2 kV on a chip powered at 1.32 V behind 1 uH (V)", "at most 2.9", "recovery_vddd",
+     "powered_thin_oxide_v", None),
+    ("Standby current at 1.2 V (uA)", "at most 1 (tt)", "standby_vddd", ("vddd_1.2", "idd_ua"), None),
+    ("Standby current at 1.32 V (uA)", "at most 5 (ff_hot)", "standby_vddd", ("vddd_1.32", "idd_ua"), None),
+    ("Loop phase margin, worst over det and tail (deg)", "at least 45", "loop_vddd", "phase_margin_deg", None),
+]
+
+
+def bench_value(run, bench, corner, name):
+    """A figure of one corner; a (suffix, name) pair reads the run folder corner_suffix alone."""
+    if isinstance(name, tuple):
+        suffix, name = name
+        return value(run, bench, f"{corner}_{suffix}", name)
+    return value(run, bench, corner, name)
+
+
+def results(schematic, extracted, rows_of=None):
     rows = []
-    for label, limit, bench, name, model_name in RESULTS:
+    for label, limit, bench, name, model_name in (RESULTS if rows_of is None else rows_of):
         for corner in CORNERS:
             cells = [label if corner == CORNERS[0] else "", limit if corner == CORNERS[0] else "", corner]
             for run in (schematic, extracted):
-                cells.append(number(value(run, bench, corner, name)) if bench else "not simulated")
+                cells.append(number(bench_value(run, bench, corner, name)) if bench else "not simulated")
             cells.append(number(value(extracted, "model", corner, model_name)) if model_name else "not modelled")
             rows.append(cells)
     return table(["figure", "limit", "corner", "schematic", "extracted", "model"], rows)
 
 
 def matrix(extracted):
+    """The model against the transistors in each case of the matrix: peak error and the error of
+    the oxide nearest its limit, per corner, as the rows model_matrix_peak and model_matrix_oxide judge them."""
+    rows = []
+    for case in chip_matrix.CASES:
+        cells = [chip_matrix.describe(case)]
+        for corner in CORNERS:
+            get = lambda name: value(extracted, "model", corner, name)  # noqa: E731
+            peak, oxide = get(f"{case}_peak_error_pct"), get(f"{case}_limiting_oxide_error_pct")
+            cells.append(f"{number(get(f'transistors_{case}_peak_v'))} / {number(get(f'model_{case}_peak_v'))}")
+            cells.append(number(peak) + ("" if peak is None or peak <= PEAK_BOUND_PCT else ", over"))
+            cells.append(number(oxide) + ("" if oxide is None or oxide <= OXIDE_BOUND_PCT else ", over"))
+        rows.append(cells)
+    head = ["case"]
+    for corner in CORNERS:
+        head += [f"{corner} peak, transistors / model (V)", "peak error (%)", "oxide error (%)"]
+    return table(head, rows)
+
+
+def whole_chip(extracted):
+    """The twelve-case matrix on transistors at each corner: pad peak, clamp, diode and link currents, and
+    the worst thick and thin oxide."""
     blocks = []
     for corner in CORNERS:
         rows = []
-        for case in CASES:
-            get = lambda name: value(extracted, "model", corner, name)  # noqa: E731
-            peak_error = get(f"{case}_peak_error_pct")
-            oxide_error = get(f"{case}_vox_error_pct")
-            rows.append([
-                describe(case),
-                number(get(f"extracted_{case}_peak_v")), number(get(f"model_{case}_peak_v")),
-                number(peak_error, 2) + ("" if peak_error is None or peak_error <= PEAK_BOUND_PCT else ", over"),
-                number(get(f"extracted_{case}_iclamp_peak_a")), number(get(f"model_{case}_iclamp_peak_a")),
-                number(get(f"extracted_{case}_ilink_peak_a")), number(get(f"model_{case}_ilink_peak_a")),
-                number(get(f"extracted_{case}_ls_vox_max_v")), number(get(f"model_{case}_ls_vox_max_v")),
-                number(oxide_error, 2) + ("" if oxide_error is None or oxide_error <= OXIDE_BOUND_PCT else ", over"),
-            ])
+        for case in chip_matrix.CASES:
+            get = lambda name: value(extracted, "matrix", corner, f"{case}_{name}")  # noqa: E731
+            rows.append([chip_matrix.describe(case), number(get("peak_v")), number(get("iclamp_peak_a")),
+                         number(get("iclamp12_peak_a")), number(get("idiode_peak_a")), number(get("idiode12_peak_a")),
+                         number(get("ilink_peak_a")), number(get("thick_oxide_v")), number(get("thin_oxide_v"))])
         blocks.append(f"**{corner}**\n\n" + table(
-            ["case", "peak, transistors (V)", "peak, model (V)", "error (%)", "clamp, transistors (A)",
-             "clamp, model (A)", "link, transistors (A)", "link, model (A)", "oxide, transistors (V)",
-             "oxide, model (V)", "error (%)"], rows))
+            ["case", "peak (V)", "VDDA clamp (A)", "VDDD clamp (A)", "VDDA diode (A)", "VDDD diode (A)", "link (A)",
+             "thick oxide (V)", "thin oxide (V)"], rows))
     return "\n\n".join(blocks)
+
+
+DRAWN = ("esd_clamp", "esd12_clamp", "ground_link", "reverse_diode")
+
+
+def areas(folder):
+    """Width, height and area of each drawn block's top cell, from its GDS."""
+    import klayout.db as db
+
+    rows = []
+    for block in DRAWN:
+        path = Path(folder) / f"{block}.gds"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no GDS, run make gds")
+        layout = db.Layout()
+        layout.read(str(path))
+        box = layout.top_cell().dbbox()
+        rows.append([block, f"{box.width():.1f}", f"{box.height():.1f}", f"{box.width() * box.height():.0f}"])
+    return table(["block", "width (um)", "height (um)", "area (um2)"], rows)
+
+
+RAMP_CLAMPS = (("esd_clamp", "", "extracted", "ramp"), ("esd12_clamp", "vddd_", "transistors", "ramp_vddd"))
 
 
 def ramps(extracted):
     rows = []
-    for corner in CORNERS:
-        get = lambda name: value(extracted, "model", corner, name)  # noqa: E731
-        rows.append([corner, number(get("model_ramp_1ms_iclamp_max_ua")), number(get("model_ramp_100us_iclamp_max_ua")),
-                     number(get("extracted_ramp_100us_iclamp_max_ua")),
-                     number(value(extracted, "ramp", corner, "iclamp_max_ua"))])
-    return table(["corner", "1 ms, model (uA)", "0.1 ms, model (uA)", "0.1 ms, transistors in the model bench (uA)",
-                  "0.1 ms, ramp bench (uA)"], rows)
+    for cell, name, reference, bench in RAMP_CLAMPS:
+        for corner in CORNERS:
+            get = lambda key: value(extracted, "model", corner, key)  # noqa: E731
+            rows.append([cell if corner == CORNERS[0] else "", corner,
+                         number(get(f"model_{name}ramp_1ms_iclamp_max_ua")),
+                         number(get(f"{name}ramp_100us_model_to_{reference}_ratio")),
+                         number(get(f"model_{name}ramp_100us_iclamp_max_ua")),
+                         number(get(f"{reference}_{name}ramp_100us_iclamp_max_ua")),
+                         number(value(extracted, bench, corner, "iclamp_max_ua"))])
+    return table(["clamp", "corner", "1 ms, model (uA)", "model / transistors at 0.1 ms",
+                  "0.1 ms, model (uA)", "0.1 ms, transistors in the model bench (uA)", "0.1 ms, ramp bench (uA)"],
+                 rows)
+
+
+def ramp_ratios(extracted):
+    """Lowest and highest model-to-transistor ratio of the 0.1 ms ramp over both clamps and the corners,
+    and the highest 1 ms figure divided by its own clamp's lowest ratio, in uA."""
+    ratios, bound = [], None
+    for _, name, reference, _ in RAMP_CLAMPS:
+        found = [value(extracted, "model", corner, f"{name}ramp_100us_model_to_{reference}_ratio") for corner in CORNERS]
+        slow = [value(extracted, "model", corner, f"model_{name}ramp_1ms_iclamp_max_ua") for corner in CORNERS]
+        if None in found or None in slow:
+            return "not run", "not run", "not run"
+        ratios += found
+        bound = max(bound or 0.0, max(slow) / min(found))
+    return f"{min(ratios):.2f}", f"{max(ratios):.2f}", f"{bound:.2g}"
 
 
 def budget(extracted):
     rows = []
     for corner in CORNERS:
-        get = lambda name: value(extracted, "model", corner, f"extracted_vdda_gndd_pos_{name}")  # noqa: E731
+        get = lambda name: value(extracted, "matrix", corner, f"vdda_gndd_pos_{name}")  # noqa: E731
         clamp, link, current = get("vdda_gnda_peak_v"), get("gnda_gndd_peak_v"), get("iclamp_peak_a")
         oxide = value(extracted, "hbm_vdda_gndd", corner, "ls_vox_max_v")
         if None in (clamp, link, current, oxide):
@@ -177,6 +263,43 @@ def budget(extracted):
     return table(["corner", "VDDA-GNDA at the rail (V)", "of which array wiring (V)", "GNDA-GNDD, ground link (V)",
                   "sum, VDDA-GNDD at the rail (V)", "bus drop, pad side (V)", "worst oxide (V)", "limit (V)",
                   "margin (V)"], rows)
+
+
+THIN_OXIDE_LIMIT_V = 2.9
+
+
+def thin_budget(clamp_run, extracted):
+    """esd12_clamp alone on its rail (signoff/esd12_clamp.toml, hbm_vddd_clamp) and the worst thin oxide
+    of the whole VDDD stress (hbm_vddd_gndd), against the 2.9 V row."""
+    rows = []
+    for corner in CORNERS:
+        get = lambda name: value(clamp_run, "hbm_vddd_clamp", corner, name)  # noqa: E731
+        clamp, rail, current = get("clamp_peak_v"), get("rail_peak_v"), get("iclamp_at_peak_a")
+        oxide = value(extracted, "hbm_vddd_gndd", corner, "thin_oxide_max_v")
+        if None in (clamp, rail, current):
+            rows.append([corner] + ["not run"] * 7)
+            continue
+        rows.append([corner, f"{current:.3f}", f"{clamp:.3f}", f"{2 * WIRING_OHM * current:.3f}", f"{rail:.3f}",
+                     number(oxide), f"{THIN_OXIDE_LIMIT_V:.1f}", f"{THIN_OXIDE_LIMIT_V - rail:.2f}"])
+    return table(["corner", "clamp current at the peak (A)", "esd12_clamp at its pins (V)",
+                  "array wiring, both sides (V)", "VDDD rail (V)", "worst thin oxide, hbm_vddd_gndd (V)",
+                  "limit (V)", "margin of the rail (V)"], rows)
+
+
+WELLS = ("a1", "a2", "b1", "b2")
+
+
+def junctions(extracted):
+    """Each drawn well's junction to the substrate at +0.3 V of offset, substrate at GNDA and at GNDD."""
+    rows = []
+    for corner in CORNERS:
+        for ground in ("gnda", "gndd"):
+            get = lambda name: value(extracted, "glink", corner, name)  # noqa: E731
+            rows.append([corner if ground == "gnda" else "", ground.upper()]
+                        + [number(get(f"junction_{well}_sub_{ground}_ua")) for well in WELLS]
+                        + [number(get(f"junctions_sub_{ground}_ua")), number(get("ileak_pos_ua"))])
+    return table(["corner", "substrate at", "well A1 (uA)", "well A2 (uA)", "well B1 (uA)", "well B2 (uA)",
+                  "four wells (uA)", "link devices, +0.3 V (uA)"], rows)
 
 
 def hotplug(extracted):
@@ -199,26 +322,32 @@ def powered(extracted):
                   "turn-on behind the lead (ns)"], rows)
 
 
-MODEL_FIT = [("k", "first-stage ratio at the corner supply", "fit_k"),
-             ("R (kohm)", "detector resistor", "fit_r"),
-             ("C (pF)", "detector capacitor", "fit_c"),
-             ("tau (ns)", "chain lag", "fit_tau"),
-             ("Mn scale", "current scale on the extracted path", "fit_mn_path_scale"),
-             ("Mn path error (%)", "rms along the extracted path", "fit_error_mn_path_rms"),
-             ("body term (%)", "model with Mb against the schematic core, peak", "lift_peak_error_pct"),
-             ("peak error (%)", "model against the extracted core, 2 kV, row model_agreement", "peak_error_pct")]
-SCALE = {"fit_r": 1e-3, "fit_c": 1e12, "fit_tau": 1e9, "fit_error_mn_path_rms": 100}
+MODEL_FIT = [("k", "first-stage ratio at the corner supply", "k"),
+             ("R (kohm)", "detector resistor", "r"),
+             ("C (pF)", "detector capacitor", "c"),
+             ("tau (ns)", "chain lag", "tau"),
+             ("Mn scale", "current scale on the extracted path", "mn_path_scale"),
+             ("Mn path error (%)", "rms along the extracted path", "error_mn_path_rms")]
+SCALE = {"r": 1e-3, "c": 1e12, "tau": 1e9, "error_mn_path_rms": 100}
+# each clamp's prefix in the model bench's figures, and its two stress rows
+FIT_CLAMPS = (("esd_clamp", "", "lift_peak_error_pct", "peak_error_pct", "model_agreement"),
+              ("esd12_clamp", "esd12_", "vddd_lift_peak_error_pct", "vddd_peak_error_pct", "model_vddd_agreement"))
 
 
 def model_fit(extracted):
     rows = []
-    for label, about, name in MODEL_FIT:
-        cells = [label, about]
-        for corner in CORNERS:
-            x = value(extracted, "model", corner, name)
-            cells.append(number(None if x is None else x * SCALE.get(name, 1)))
-        rows.append(cells)
-    return table(["parameter", "what", *CORNERS], rows)
+    for cell, prefix, lift, peak, row in FIT_CLAMPS:
+        names = [(label, about, f"fit_error_{prefix}{key[6:]}" if key.startswith("error_") else f"fit_{prefix}{key}",
+                  SCALE.get(key, 1)) for label, about, key in MODEL_FIT]
+        names += [("body term (%)", "model with Mb against the schematic core, peak", lift, 1),
+                  ("peak error (%)", f"model against the transistors, +2 kV, row {row}", peak, 1)]
+        for index, (label, about, name, scale) in enumerate(names):
+            cells = [cell if index == 0 else "", label, about]
+            for corner in CORNERS:
+                x = value(extracted, "model", corner, name)
+                cells.append(number(None if x is None else x * scale))
+            rows.append(cells)
+    return table(["clamp", "parameter", "what", *CORNERS], rows)
 
 
 def run_folder(run, bench, corner):
@@ -295,6 +424,7 @@ def main(argv=None):
     parser.add_argument("runs", help="folder of make datasheet-runs")
     parser.add_argument("template")
     parser.add_argument("target")
+    parser.add_argument("--gds", default="build/gds", help="folder of the drawn blocks' GDS")
     options = parser.parse_args(argv)
     runs = Path(options.runs)
     doc = Path(options.target).parent
@@ -302,16 +432,27 @@ def main(argv=None):
     try:
         schematic = read_figures(runs / "schematic")
         extracted = read_figures(runs / "extracted")
+        clamp12 = read_figures(runs / "esd12_clamp")
+        low, high, bound = ramp_ratios(extracted)
         parts = {
             "results": results(schematic, extracted),
+            "results_vddd": results(schematic, extracted, VDDD_RESULTS),
             "matrix": matrix(extracted),
+            "whole_chip": whole_chip(extracted),
             "ramps": ramps(extracted),
+            "ratio_low": low,
+            "ratio_high": high,
+            "ramp_bound": bound,
+            "thin_budget": thin_budget(clamp12, extracted),
+            "junctions": junctions(extracted),
+            "areas": areas(options.gds),
             "budget": budget(extracted),
             "hotplug": hotplug(extracted),
             "powered": powered(extracted),
             "model_fit": model_fit(extracted),
             "extracted_run": EXTRACTED_RUN,
             "schematic_run": SCHEMATIC_RUN,
+            "clamp12_run": CLAMP12_RUN,
             "peak_bound": str(PEAK_BOUND_PCT),
             "oxide_bound": str(OXIDE_BOUND_PCT),
         }
