@@ -381,6 +381,31 @@ def plot_hbm(extracted, target):
     plt.close(figure)
 
 
+def plot_hbm_vddd(extracted, target):
+    figure, (early, whole) = plt.subplots(1, 2, figsize=(9, 3.4), constrained_layout=True)
+    for corner in CORNERS:
+        wave = read_waveform(run_folder(extracted, "hbm_vddd_gndd", corner) / "hbm_vddd_gndd_xout.dat",
+                             ["v(xout.vddd_pad)", "v(xout.gndd)"], stop=2e-6)
+        rail = wave["v(xout.vddd_pad)"] - wave["v(xout.gndd)"]
+        for axis, stop in ((early, 50e-9), (whole, 2e-6)):
+            inside = wave["time"] <= stop
+            axis.plot(wave["time"][inside] * 1e9, rail[inside], label=corner)
+    model = run_folder(extracted, "model", "tt") / "hbm_vddd_model" / "hbm_vddd_gndd_xout.dat"
+    wave = read_waveform(model, ["v(xout.vddd_pad)", "v(xout.gndd)"], stop=2e-6)
+    rail = wave["v(xout.vddd_pad)"] - wave["v(xout.gndd)"]
+    for axis, stop in ((early, 50e-9), (whole, 2e-6)):
+        inside = wave["time"] <= stop
+        axis.plot(wave["time"][inside] * 1e9, rail[inside], "k--", label="model, tt")
+        axis.set_xlabel("time (ns)")
+        axis.set_ylabel("V(VDDD pad) - V(GNDD) (V)")
+        axis.grid(alpha=0.3)
+    early.set_title("+2 kV HBM, VDDD to GNDD, extracted esd12_clamp", fontsize=9)
+    whole.set_title("whole 2 us record", fontsize=9)
+    whole.legend(fontsize=8)
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
 def plot_ramp(extracted, target):
     figure, axis = plt.subplots(figsize=(5.5, 3.4), constrained_layout=True)
     for corner in CORNERS:
@@ -457,6 +482,7 @@ def main(argv=None):
             "oxide_bound": str(OXIDE_BOUND_PCT),
         }
         plot_hbm(runs / "extracted", doc / "datasheet_hbm.png")
+        plot_hbm_vddd(runs / "extracted", doc / "datasheet_hbm_vddd.png")
         plot_ramp(runs / "extracted", doc / "datasheet_ramp.png")
         plot_recovery(runs / "extracted", doc / "datasheet_recovery.png")
     except (DatasheetError, WaveformError) as error:

@@ -49,7 +49,7 @@ def test_budget_adds_clamp_and_link_and_takes_the_margin_from_the_oxide():
 
 def test_a_template_asking_for_an_unknown_part_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "read_figures", lambda run: {("ramp", "tt"): {"iclamp_max_ua": 1.0}})
-    for name in ("plot_hbm", "plot_ramp", "plot_recovery"):
+    for name in ("plot_hbm", "plot_hbm_vddd", "plot_ramp", "plot_recovery"):
         monkeypatch.setattr(datasheet, name, lambda run, target: None)
     monkeypatch.setattr(datasheet, "areas", lambda folder: "")
     template = tmp_path / "template.md"

@@ -48,6 +48,10 @@ The specification sets no limit for the 1.2 V domain. The thin-oxide limit of 2.
 
 The thin oxide of the stress is the worst over the whole record, turn-on included, of every sg13_lv device in the level shifter and in esd12_clamp.
 
+The VDDD pad under the +2 kV stress, at the four corners and on the model at tt. The pad sits above the rail by the 0.5 ohm bus, and the thin oxide sees the rail:
+
+![+2 kV HBM on VDDD at the corners](datasheet_hbm_vddd.png)
+
 The main curve is the 2 kV stress at the four corners, with the model at tt dashed:
 
 ![+2 kV HBM at the corners](datasheet_hbm.png)
