@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, a second review of the plan followed, and then a review of the first cut and one of the plan for the drawn core. The table keeps each failing case that held, its severity, what was done about it, and the run that covers it; rows 14 to 20 and 24 carry the review's cases 8 to 15, rows 31 and 32 its cases 16 and 17, and the case number of the review stands in each. Schematic figures come from ``signoff sim signoff/mirail.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic``; extracted figures come from ``signoff run signoff/mirail.toml``, which simulates the drawn core from its extraction in every bench but the loop bench, and from ``signoff run signoff/esd_clamp.toml``. Model figures come from the model bench at the four corners in ``make datasheet-runs`` (doc/datasheet.md).
+The plan was reviewed before design work by reviewers who had no part in it, a second review of the plan followed, and then a review of the first cut and one of the plan for the drawn core. The table keeps each failing case that held, its severity, what was done about it, and the run that covers it; rows 14 to 20 and 24 carry the review's cases 8 to 15, rows 31 and 32 its cases 16 and 17, row 37 its case 18, and the case number of the review stands in each. Schematic figures come from ``signoff sim signoff/mirail.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic``; extracted figures come from ``signoff run signoff/mirail.toml``, which simulates every drawn block from its extraction in every bench but the loop benches, and from the blocks' own configurations (``signoff run signoff/esd_clamp.toml``, ``signoff/esd12_clamp.toml``, ``signoff/reverse_diode.toml`` and ``signoff/ground_link.toml``). Model figures come from the model bench at the four corners in ``make datasheet-runs`` (doc/datasheet.md).
 
 .. list-table::
    :header-rows: 1
@@ -192,5 +192,45 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - high
      - The port is called ground, and the oxide measurement also reads gnd as node 0. Note doc/notes/reverse-diode-port-name.md.
      - matrix bench, rows matrix_thin_oxide and matrix_link_thick_oxide.
+   * - 37
+     - Review case 18: the drawn link's four n-wells sit in a substrate tied to GNDA on one side and GNDD on the other. At a 0.3 V offset and 125 C the wells on the lower ground are forward-biased against the substrate, and neither the schematic nor a capacitance-only extraction holds these junctions, so an extracted leakage figure would read as the drawn block's.
+     - medium
+     - LINK_FIX
+     - LINK_RUN
+   * - 38
+     - Found while drawing esd12_clamp: the last gate contact of every thin-oxide device at L = 0.13 um lay off Metal1 (Cnt.h, M1.c, M1.c1), because the shared row drawer's gate bar ended at the edge of a gate narrower than a contact.
+     - medium
+     - The bar runs 0.15 um past the centre of the last gate and each thin-oxide gate ends in a 0.3 um poly head; esd_clamp's GDS is unchanged (empty XOR). Note doc/notes/thin-oxide-gate-contacts.md.
+     - ``signoff run signoff/esd12_clamp.toml``, DRC and LVS.
+   * - 39
+     - Found once esd12_clamp was extracted: the benches that read oxide voltages below a copy of the chip (hbm_vddd_gndd, recovery_vddd, matrix) found no xclamp.body and no xclamp.xdrv.n1, because Magic merges the body into gndd and writes inner nets flat.
+     - high
+     - The fold writes inner nets with their hierarchical names and puts back the schematic's body tie with nothing else on it. Note doc/notes/extracted-vddd-probes.md.
+     - hbm_vddd_gndd, recovery_vddd and matrix on the extracted core at every corner; tests/test_fold.py.
+   * - 40
+     - Found while drawing the reverse diode: Magic, which ``signoff extract`` runs, has no device for the kit's diodevss_2kv, so its netlist of the drawn cell holds the metal's capacitance and no diode.
+     - medium
+     - Our own extraction stands in: the kit's device with the nets the GDS's metal joins to its pins, and Magic's wiring capacitance (mirail/diode_extraction.py, ``make folded``). It is listed in signoff/pending as a tool item. The turned-diode fault is built through the layout and caught (0.156 A at tt).
+     - ``signoff run signoff/reverse_diode.toml``, row reverse_rail at every corner; tests/test_diode_extraction.py; tests/faults/reverse_diode_turned_round.patch.
+   * - 41
+     - Found while carrying the model to VDDD: its chain's lag was timed on a gate level of 1 V, which lies on esd12_clamp's gate plateau, and the fit ran the lag to its lower bound with 3.2 ns of error left.
+     - medium
+     - Each clamp has its own gate level, 0.5 V for esd12_clamp. Note doc/notes/model-vddd-gate-level.md.
+     - model bench at every corner, row model_vddd_agreement.
+   * - 42
+     - Found while carrying the model to the twelve-case matrix: in +2 kV VDDA to VDDD the model read 6.09 V on XMND against the transistors' 6.65 V on XMNU (8.4 % at tt, 10.1 % at ss_hot), because its latch held one state and its input inverter had no junctions to VDDD.
+     - medium
+     - Every case runs the model in both latch states and takes the worse, and the input inverter has two junction laws fitted at each corner. Note doc/notes/model-vdda-vddd-oxide.md.
+     - model bench at every corner, row model_matrix_oxide.
+   * - 43
+     - Found with both clamps in the model's chip: at ss_cold the whole chip found no operating point in any of ngspice's fallbacks, first in the matrix decks and, once esd12_clamp was extracted, in the VDDD stress.
+     - medium
+     - The model's whole-chip decks start from every node at 0 V, which is the unpowered chip's state, with a 1e12 ohm shunt on every node. Note doc/notes/model-operating-point-cold.md.
+     - model bench at ss_cold, every row.
+   * - 44
+     - Found once esd12_clamp was extracted: the model's VDDD chain lag ran to its upper bound of 20 ns, because the gate's time after the fit's edge does not depend on the lag, and the matrix's zero start then kept the chain off for 20 ns. The +2 kV VDDD-to-GNDD case read 10.8 V on the model against 2.59 V, 317 % (tt).
+     - high
+     - A lag the gate does not need is kept at the shortest of its range. The worst matrix errors are 0.26 to 0.91 % of peak and 5.6 to 6.9 % of oxide over the four corners. Note doc/notes/model-vddd-lag-unfitted.md.
+     - model bench at every corner, rows model_matrix_peak and model_matrix_oxide; tests/test_model_lag.py.
 
 Cases that the reviewers worked and that held: the HBM peak of 1.29 A and 1.28 A in the clamp at the current peak, the stack-up at the current peak, Mn's width at ss_hot, the gate charge and Mp's size, the RC range, the ramp lag and ramp current, standby at tt, the oxide voltage at the current peak, the ground-link leakage cap and the CI time. The ground link's 3.5 V at 1.29 A did not hold once simulated with the kit's model (doc/notes/ground-link-stress-voltage.md).

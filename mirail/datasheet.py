@@ -358,52 +358,49 @@ def run_folder(run, bench, corner):
     return folders[0]
 
 
-def plot_hbm(extracted, target):
+def plot_stress(target, waves, title):
+    """A stress at the four corners and on the model at tt, its first 50 ns and its whole record.
+
+    waves holds (label, time, volts, style) for each curve."""
     figure, (early, whole) = plt.subplots(1, 2, figsize=(9, 3.4), constrained_layout=True)
-    for corner in CORNERS:
-        wave = read_waveform(run_folder(extracted, "hbm_vdda_gnda", corner) / "hbm_vdda_gnda.dat",
-                             ["v(vdda_pad)", "i(vclamp)"], stop=2e-6)
+    for label, time, volts, style in waves:
         for axis, stop in ((early, 50e-9), (whole, 2e-6)):
-            inside = wave["time"] <= stop
-            axis.plot(wave["time"][inside] * 1e9, wave["v(vdda_pad)"][inside], label=corner)
-    model = run_folder(extracted, "model", "tt") / "hbm_model" / "hbm_vdda_gnda.dat"
-    wave = read_waveform(model, ["v(vdda_pad)"], stop=2e-6)
-    for axis, stop in ((early, 50e-9), (whole, 2e-6)):
-        inside = wave["time"] <= stop
-        axis.plot(wave["time"][inside] * 1e9, wave["v(vdda_pad)"][inside], "k--", label="model, tt")
+            inside = time <= stop
+            axis.plot(time[inside] * 1e9, volts[inside], style, label=label)
+    for axis in (early, whole):
         axis.set_xlabel("time (ns)")
-        axis.set_ylabel("V(VDDA pad) (V)")
+        axis.set_ylabel(title[1])
         axis.grid(alpha=0.3)
-    early.set_title("+2 kV HBM, VDDA to GNDA, extracted core", fontsize=9)
+    early.set_title(title[0], fontsize=9)
     whole.set_title("whole 2 us record", fontsize=9)
     whole.legend(fontsize=8)
     figure.savefig(target, dpi=80)
     plt.close(figure)
+
+
+def plot_hbm(extracted, target):
+    waves = []
+    for corner in CORNERS:
+        wave = read_waveform(run_folder(extracted, "hbm_vdda_gnda", corner) / "hbm_vdda_gnda.dat",
+                             ["v(vdda_pad)"], stop=2e-6)
+        waves.append((corner, wave["time"], wave["v(vdda_pad)"], "-"))
+    model = run_folder(extracted, "model", "tt") / "hbm_model" / "hbm_vdda_gnda.dat"
+    wave = read_waveform(model, ["v(vdda_pad)"], stop=2e-6)
+    waves.append(("model, tt", wave["time"], wave["v(vdda_pad)"], "k--"))
+    plot_stress(target, waves, ("+2 kV HBM, VDDA to GNDA, extracted core", "V(VDDA pad) (V)"))
 
 
 def plot_hbm_vddd(extracted, target):
-    figure, (early, whole) = plt.subplots(1, 2, figsize=(9, 3.4), constrained_layout=True)
+    signals = ["v(xout.vddd_pad)", "v(xout.gndd)"]
+    waves = []
     for corner in CORNERS:
-        wave = read_waveform(run_folder(extracted, "hbm_vddd_gndd", corner) / "hbm_vddd_gndd_xout.dat",
-                             ["v(xout.vddd_pad)", "v(xout.gndd)"], stop=2e-6)
-        rail = wave["v(xout.vddd_pad)"] - wave["v(xout.gndd)"]
-        for axis, stop in ((early, 50e-9), (whole, 2e-6)):
-            inside = wave["time"] <= stop
-            axis.plot(wave["time"][inside] * 1e9, rail[inside], label=corner)
+        wave = read_waveform(run_folder(extracted, "hbm_vddd_gndd", corner) / "hbm_vddd_gndd_xout.dat", signals,
+                             stop=2e-6)
+        waves.append((corner, wave["time"], wave[signals[0]] - wave[signals[1]], "-"))
     model = run_folder(extracted, "model", "tt") / "hbm_vddd_model" / "hbm_vddd_gndd_xout.dat"
-    wave = read_waveform(model, ["v(xout.vddd_pad)", "v(xout.gndd)"], stop=2e-6)
-    rail = wave["v(xout.vddd_pad)"] - wave["v(xout.gndd)"]
-    for axis, stop in ((early, 50e-9), (whole, 2e-6)):
-        inside = wave["time"] <= stop
-        axis.plot(wave["time"][inside] * 1e9, rail[inside], "k--", label="model, tt")
-        axis.set_xlabel("time (ns)")
-        axis.set_ylabel("V(VDDD pad) - V(GNDD) (V)")
-        axis.grid(alpha=0.3)
-    early.set_title("+2 kV HBM, VDDD to GNDD, extracted esd12_clamp", fontsize=9)
-    whole.set_title("whole 2 us record", fontsize=9)
-    whole.legend(fontsize=8)
-    figure.savefig(target, dpi=80)
-    plt.close(figure)
+    wave = read_waveform(model, signals, stop=2e-6)
+    waves.append(("model, tt", wave["time"], wave[signals[0]] - wave[signals[1]], "k--"))
+    plot_stress(target, waves, ("+2 kV HBM, VDDD to GNDD, extracted esd12_clamp", "V(VDDD pad) - V(GNDD) (V)"))
 
 
 def plot_ramp(extracted, target):
