@@ -56,16 +56,22 @@ FOLDED_BLOCKS := esd_clamp esd12_clamp
 GDS := $(DRAWN:%=build/gds/%.gds)
 FOLDED := $(FOLDED_BLOCKS:%=build/extracted/%_folded.spice) build/extracted/reverse_diode_own.spice
 
+# each block's own netlists, so that a change to one block draws and extracts that block alone
+CELLS_esd_clamp := $(wildcard cells/esd_*.spice)
+CELLS_esd12_clamp := $(wildcard cells/esd12_*.spice)
+CELLS_reverse_diode := cells/reverse_diode.spice
+
 .PRECIOUS: build/gds/%.gds build/extracted/%_folded.spice
+.SECONDEXPANSION:
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/drawing.py layout/devices.py mirail/gds.py $(wildcard cells/*.spice) $(VENV)/.done
+build/gds/%.gds: layout/%.py layout/drawing.py layout/devices.py mirail/gds.py $$(CELLS_$$*) $(VENV)/.done
 	$(VENV)/bin/python layout/$*.py
 
 folded: $(FOLDED)
 
-build/extracted/%_folded.spice: build/gds/%.gds mirail/fold.py $(wildcard cells/*.spice)
+build/extracted/%_folded.spice: build/gds/%.gds mirail/fold.py $$(CELLS_$$*)
 	signoff extract -D folded= signoff/$*.toml
 	$(VENV)/bin/python -m mirail.fold cells/$*.spice build/extracted/$*.spice $@
 
