@@ -29,9 +29,11 @@ Vdiode vdda_diode vdda_diode_port 0
 XDIODE vdda_diode_port gnda_diode reverse_diode
 XRDG gnda_diode gnda Rparasitic R=0.04
 
-* ground link, current counted from GNDA to GNDD
+* ground link behind its series budget on each side, current counted from GNDA to GNDD
 Vlink gnda gnda_link 0
-XLINK gnda_link gndd ground_link
+XRLA gnda_link link_gnda Rparasitic R=0.04
+XLINK link_gnda link_gndd ground_link
+XRLD link_gndd gndd Rparasitic R=0.04
 
 * VDDD bus and on-chip decoupling, 20 pF
 XRBUSD vddd_pad vddd Rparasitic R=0.5

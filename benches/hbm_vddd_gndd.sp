@@ -37,8 +37,10 @@ XRWDAA vdda vdda_diode Rparasitic R=0.04
 XRWDGA gnda_diode gnda Rparasitic R=0.04
 XDIODEA vdda_diode gnda_diode reverse_diode
 
-* ground link, GNDA to GNDD
-XLINK gnda gndd ground_link
+* ground link behind its series budget on each side, GNDA to GNDD
+XRLA gnda link_gnda Rparasitic R=0.04
+XLINK link_gnda link_gndd ground_link
+XRLD link_gndd gndd Rparasitic R=0.04
 
 * level shifter, input held low by its driver's output resistance
 Rin in gndd 10k

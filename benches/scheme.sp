@@ -4,7 +4,7 @@
 .param vdd=3.3 vddd=1.2
 
 * one chip: both domains' buses, decoupling, clamps and reverse diodes with their wiring, the
-* ground link and the level shifter
+* ground link behind its series budget on each side, and the level shifter
 .subckt chip vdda_pad gnda_pad vddd_pad gndd_pad
 XRBUS vdda_pad vdda Rparasitic R=0.5
 XCDEC vdda gnda_pad cap_cmim w=182.6u l=182.6u
@@ -24,7 +24,9 @@ XCLAMP12 vddd_port gndd_clamp esd12_clamp
 XRWDAD vddd vddd_diode Rparasitic R=0.04
 XRWDGD gndd_diode gndd_pad Rparasitic R=0.04
 XDIODE12 vddd_diode gndd_diode reverse_diode
-XLINK gnda_pad gndd_pad ground_link
+XRLA gnda_pad link_gnda Rparasitic R=0.04
+XLINK link_gnda link_gndd ground_link
+XRLD link_gndd gndd_pad Rparasitic R=0.04
 Rin in gndd_pad 10k
 XLS vddd gndd_pad vdda gnda_pad in out outb level_shifter
 XCLO out gnda_pad cparasitic c=20f

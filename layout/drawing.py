@@ -18,6 +18,7 @@ LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
     "mim": (36, 0), 1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0),
     "via1": (19, 0), "via2": (29, 0), "via3": (49, 0), "via4": (66, 0), "topvia1": (125, 0),
+    7: (134, 0), "topvia2": (133, 0),
 }
 TEXT = 25
 # cut between metal level and the next: layer, size, space, enclosure of both metals
@@ -28,6 +29,7 @@ CUT = {
     3: ("via3", 0.19, 0.22, 0.05),
     4: ("via4", 0.19, 0.22, 0.05),
     5: ("topvia1", 0.42, 0.42, 0.1),  # TopMetal1 must add 0.42 around it
+    6: ("topvia2", 0.9, 1.06, 0.5),
 }
 
 
@@ -41,18 +43,30 @@ class Drawing:
         self.cell = self.library.new_cell(name)
         self.devices = {}
         self.cuts = {}
+        self.cut_cells = {}
 
-    def rect(self, layer, x0, y0, x1, y1):
+    def rect(self, layer, x0, y0, x1, y1, cell=None):
         layer, datatype = LAYER[layer]
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+        (cell or self.cell).add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    def new_cell(self, name):
+        return self.library.new_cell(f"{self.cell.name}_{name}")
+
+    def array(self, child, x, y, columns=1, rows=1, dx=0.0, dy=0.0, cell=None):
+        """An array reference of a child cell; a 1 by 1 array is a plain reference."""
+        reference = gdstk.Reference(child, (snap(x), snap(y)), columns=columns, rows=rows,
+                                    spacing=(snap(dx), snap(dy)))
+        (cell or self.cell).add(reference)
+        return reference
 
     def label(self, level, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYER[level][0], texttype=TEXT))
 
-    def cuts_in(self, level, x0, y0, x1, y1, tag=None, enclosure=None):
-        """Fills a box with the cuts above a metal level, centred; returns how many."""
+    def cuts_in(self, level, x0, y0, x1, y1, tag=None, enclosure=None, cell=None, array=False):
+        """Fills a box with the cuts above a metal level, centred; returns how many.
+        With array, the cuts are one array reference of a one-cut cell, which keeps a large GDS small."""
         name, size, space, default = CUT[level]
         enclosure = default if enclosure is None else enclosure
         pitch = size + space
@@ -63,10 +77,17 @@ class Drawing:
         nx, ny = counts
         start_x = snap((x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2)
         start_y = snap((y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2)
-        for i in range(nx):
-            for j in range(ny):
-                x, y = start_x + i * pitch, start_y + j * pitch
-                self.rect(name, x, y, x + size, y + size)
+        if array:
+            if name not in self.cut_cells:
+                self.cut_cells[name] = self.new_cell(name)
+                self.rect(name, 0, 0, size, size, cell=self.cut_cells[name])
+            if nx * ny:
+                self.array(self.cut_cells[name], start_x, start_y, nx, ny, pitch, pitch, cell=cell)
+        else:
+            for i in range(nx):
+                for j in range(ny):
+                    x, y = start_x + i * pitch, start_y + j * pitch
+                    self.rect(name, x, y, x + size, y + size, cell=cell)
         if tag:
             self.cuts[tag] = self.cuts.get(tag, 0) + nx * ny
         return nx * ny

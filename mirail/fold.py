@@ -115,6 +115,14 @@ def merge_wires(leaves):
     return find
 
 
+def copies(parameters):
+    """The kit's multiplier m of a MOS instance, 1 when it is not given."""
+    count = number(parameters.get("m", "1"))
+    if count < 1 or count != int(count):
+        raise FoldError(f"m={parameters['m']} is not a whole number of copies")
+    return int(count)
+
+
 def key_of(model, nodes, parameters, net):
     drain, gate, source, bulk = (net(node) for node in nodes)
     return model, round(number(parameters["l"]) * 1e9), gate, bulk, tuple(sorted((drain, source)))
@@ -173,7 +181,7 @@ def fold(schematic, extracted, top):
         if key not in fingers:
             raise FoldError(f"{instances[0][0]} has no extracted finger with gate {key[2]}, bulk {key[3]} and {key[4]}")
         drawn = sum(number(parameters["w"]) for _, parameters in fingers[key])
-        asked = sum(number(parameters["w"]) for _, _, _, parameters in instances)
+        asked = sum(number(parameters["w"]) * copies(parameters) for _, _, _, parameters in instances)
         if abs(drawn - asked) > 0.01 * asked:
             raise FoldError(f"{key[0]} with gate {key[2]} and {key[4]}: {drawn * 1e6:.2f} um drawn, {asked * 1e6:.2f} um in the schematic")
 
@@ -183,15 +191,16 @@ def fold(schematic, extracted, top):
             for side, node in (("d", nodes[0]), ("s", nodes[2])):
                 area[net(node)] += number(parameters.get(f"a{side}", "0"))
                 perimeter[net(node)] += number(parameters.get(f"p{side}", "0"))
+        # an instance written with the kit's m takes m shares, and its own ad and as are one copy's
         users = defaultdict(float)
         for _, nodes, _, parameters in instances:
             for node in (nodes[0], nodes[2]):
-                users[node] += number(parameters["w"])
+                users[node] += number(parameters["w"]) * copies(parameters)
         for name, nodes, cell, parameters in instances:
             share = lambda node: number(parameters["w"]) / users[node]
             drain, source = nodes[0], nodes[2]
             nodes = [extracted_name(node) for node in nodes]
-            sizes = " ".join(f"{key}={parameters[key]}" for key in ("w", "l", "ng") if key in parameters)
+            sizes = " ".join(f"{key}={parameters[key]}" for key in ("w", "l", "ng", "m") if key in parameters)
             folded.append(f"{name} {' '.join(nodes)} {cell} {sizes} "
                           f"ad={area[drain] * share(drain):.4g} pd={perimeter[drain] * share(drain):.4g} "
                           f"as={area[source] * share(source):.4g} ps={perimeter[source] * share(source):.4g}")
@@ -210,10 +219,10 @@ def main(argv=None):
     parser.add_argument("schematic")
     parser.add_argument("extracted")
     parser.add_argument("output")
-    parser.add_argument("--top", default="esd_clamp")
+    parser.add_argument("--top", help="the cell to fold (default: the schematic's file name)")
     options = parser.parse_args(argv)
     try:
-        text = fold(options.schematic, options.extracted, options.top)
+        text = fold(options.schematic, options.extracted, options.top or Path(options.schematic).stem)
     except (FoldError, KeyError) as error:
         print(f"fold: {error}", file=sys.stderr)
         return 1

@@ -68,3 +68,40 @@ def test_missing_inputs_fail(cases, tmp_path):
     assert main([str(cases / "fold" / "schematic.spice"), str(tmp_path / "none.spice"), str(tmp_path / "out.spice"), "--top", "top"]) == 1
     assert main([str(tmp_path / "none.spice"), str(cases / "fold" / "extracted.spice"), str(tmp_path / "out.spice"), "--top", "top"]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+# the kit's multiplier: three and two fingers become one line each with m
+
+def test_fingers_become_one_line_with_m(cases, tmp_path):
+    target = tmp_path / "link_folded.spice"
+    assert main([str(cases / "fold" / "link.spice"), str(cases / "fold" / "link_extracted.spice"), str(target)]) == 0
+    found = devices(target.read_text())
+    assert sorted(found) == ["xa1", "xa2"]
+    assert found["xa1"][1:6] == ["mid", "mid", "a", "a", "sg13_hv_pmos"]
+    assert parameter(found["xa1"], "m") == 3
+    assert parameter(found["xa1"], "w") == pytest.approx(10e-6)
+    assert parameter(found["xa2"], "m") == 2
+
+
+def test_junction_areas_are_one_copy_each(cases):
+    found = devices(fold(cases / "fold" / "link.spice", cases / "fold" / "link_extracted.spice", "link"))
+    # 3, 4 and 5 um2 of drain area shared by three copies
+    assert parameter(found["xa1"], "ad") == pytest.approx(4e-12)
+    assert parameter(found["xa1"], "as") == pytest.approx(4e-12)
+    assert parameter(found["xa2"], "ad") == pytest.approx(2e-12)
+    assert parameter(found["xa2"], "ps") == pytest.approx(30e-6)
+
+
+def test_a_copy_short_fails(cases, tmp_path):
+    text = (cases / "fold" / "link_extracted.spice").read_text()
+    short = tmp_path / "extracted.spice"
+    short.write_text("\n".join(line for line in text.splitlines() if not line.startswith("X2 ")))
+    with pytest.raises(FoldError, match="20.00 um drawn, 30.00 um"):
+        fold(cases / "fold" / "link.spice", short, "link")
+
+
+def test_a_fractional_m_fails(cases, tmp_path):
+    schematic = tmp_path / "link.spice"
+    schematic.write_text((cases / "fold" / "link.spice").read_text().replace("m=3", "m=2.5"))
+    with pytest.raises(FoldError, match="whole number"):
+        fold(schematic, cases / "fold" / "link_extracted.spice", "link")

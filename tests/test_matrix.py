@@ -79,7 +79,7 @@ def test_each_clamp_and_diode_sits_behind_its_ammeter():
                  "vdiode vdda_diode vdda_diode_port 0", "xdiode vdda_diode_port gnda_diode reverse_diode",
                  "vclamp12 vddd_clamp vddd_port 0", "xclamp12 vddd_port gndd_clamp esd12_clamp",
                  "vdiode12 vddd_diode vddd_diode_port 0", "xdiode12 vddd_diode_port gndd_diode reverse_diode",
-                 "vlink gnda gnda_link 0", "xlink gnda_link gndd ground_link"):
+                 "vlink gnda gnda_link 0", "xlink link_gnda link_gndd ground_link"):
         assert line in text
 
 

@@ -1,4 +1,5 @@
-"""Figures of the glink bench: ground link leakage at +-0.3 V and link voltage at 1.29 A."""
+"""Figures of the glink bench: ground link leakage at +-0.3 V, link voltage at 1.29 A, and the
+substrate junctions of the drawn wells at the +0.3 V offset."""
 
 from pathlib import Path
 
@@ -11,6 +12,11 @@ STRESS_WINDOW_S = (1.5e-6, 2e-6)
 
 # the two halves of a leakage window must agree to this fraction, or the link has not settled
 SETTLE_TOLERANCE = 0.02
+
+# sense source of each well's junction, by the ground the substrate sits on
+WELLS = ("a1", "a2", "b1", "b2")
+JUNCTIONS = {"gnda": {well: f"i(vj{well})" for well in WELLS},
+             "gndd": {well: f"i(vk{well})" for well in WELLS}}
 
 
 def settled_current(time, voltage, current, window, sign):
@@ -27,6 +33,19 @@ def settled_current(time, voltage, current, window, sign):
         raise MeasurementError(
             f"leakage at {expected:g} V has not settled: {early * 1e6:.4g} uA then {late * 1e6:.4g} uA")
     return abs(average(time, current, start, stop)) * 1e6
+
+
+def junctions(folder):
+    """Current from the substrate into each well in uA, forward positive, at GNDA 0.3 V above GNDD."""
+    names = [name for sources in JUNCTIONS.values() for name in sources.values()]
+    waves = read_waveform(Path(folder) / "glink_wells.dat", names, stop=STOP_S)
+    start, stop = LEAK_WINDOWS_S["pos"]
+    figures = {}
+    for ground, sources in JUNCTIONS.items():
+        for well, name in sources.items():
+            figures[f"junction_{well}_sub_{ground}_ua"] = average(waves["time"], waves[name], start, stop) * 1e6
+        figures[f"junctions_sub_{ground}_ua"] = sum(figures[f"junction_{well}_sub_{ground}_ua"] for well in WELLS)
+    return figures
 
 
 def measure(folder):
@@ -50,4 +69,5 @@ def measure(folder):
         "ileak_neg_ua": ileak["neg"],
         "vlink_pos_v": vlink_pos,
         "vlink_neg_v": vlink_neg,
+        **junctions(folder),
     }
