@@ -51,9 +51,9 @@ signoff: setup gds folded
 # the drawn blocks, each by its own script layout/BLOCK.py, and the netlists their benches
 # simulate: Magic's, with its fingers folded back into the schematic's instances, or for the
 # reverse diode, whose kit cell Magic cannot extract, our own
-DRAWN := esd_clamp esd12_clamp reverse_diode
-FOLDED_BLOCKS := esd_clamp esd12_clamp
-GDS := $(DRAWN:%=build/gds/%.gds)
+DRAWN := esd_clamp esd12_clamp reverse_diode ground_link
+FOLDED_BLOCKS := esd_clamp esd12_clamp ground_link
+GDS := $(DRAWN:%=build/gds/%.gds) build/gds/ground_link_wells.spice
 FOLDED := $(FOLDED_BLOCKS:%=build/extracted/%_folded.spice) build/extracted/reverse_diode_own.spice
 
 .PRECIOUS: build/gds/%.gds build/extracted/%_folded.spice
@@ -62,6 +62,12 @@ gds: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/drawing.py layout/devices.py mirail/gds.py $(wildcard cells/*.spice) $(VENV)/.done
 	$(VENV)/bin/python layout/$*.py
+
+# the link's script measures its GDS and writes the wells' include file of the glink bench with it
+build/gds/ground_link.gds: mirail/link_gds.py mirail/sizing/ground_link.py
+
+build/gds/ground_link_wells.spice: build/gds/ground_link.gds
+	$(VENV)/bin/python -m mirail.link_gds $< --wells $@
 
 folded: $(FOLDED)
 

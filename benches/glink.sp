@@ -25,6 +25,8 @@ XRND neg_d neg Rparasitic R=0.04
 * Substrate junctions of the four n-wells, the kit's n-well to substrate diode at each well's
 * drawn area and perimeter, with the substrate at GNDA and then at GNDD. The wells are copied
 * through buffers, so that the junctions do not load the link whose current is the leakage.
+* dsub_2kv_mod is the well junction of the kit's diodevdd_2kv, which hands it area in um2 and
+* perimeter in um (sub_A and sub_P). It has no sidewall terms, so only the area counts.
 Ewell_a1 well_a1 0 link_a 0 1
 Ewell_a2 well_a2 0 xlink.mid_a 0 1
 Ewell_b1 well_b1 0 link_d 0 1

@@ -195,7 +195,7 @@ def fold(schematic, extracted, top):
     for key in fingers:
         if key not in wanted:
             raise FoldError(f"extracted {key[0]} with gate {key[2]}, bulk {key[3]} and {key[4]} has no schematic instance")
-    folded = []
+    folded, counts = [], []
     for key, instances in wanted.items():
         if key not in fingers:
             raise FoldError(f"{instances[0][0]} has no extracted finger with gate {key[2]}, bulk {key[3]} and {key[4]}")
@@ -203,6 +203,14 @@ def fold(schematic, extracted, top):
         asked = sum(number(parameters["w"]) * copies(parameters) for _, _, _, parameters in instances)
         if abs(drawn - asked) > 0.01 * asked:
             raise FoldError(f"{key[0]} with gate {key[2]} and {key[4]}: {drawn * 1e6:.2f} um drawn, {asked * 1e6:.2f} um in the schematic")
+
+        # Copies made with m are counted exactly, since 1% of 909 fingers hides nine missing ones.
+        if any(copies(parameters) > 1 for *_, parameters in instances):
+            made = {name: (copies(parameters), int(number(parameters.get("ng", "1")))) for name, _, _, parameters in instances}
+            expected = sum(count * fingers_each for count, fingers_each in made.values())
+            if len(fingers[key]) != expected:
+                raise FoldError(f"{instances[0][0]}: {len(fingers[key])} fingers drawn, {expected} in the schematic")
+            counts.extend(f"{name}: {count * fingers_each} fingers as m={count}" for name, (count, fingers_each) in made.items())
 
         # junction area and perimeter on each net, shared out by width
         area, perimeter = defaultdict(float), defaultdict(float)
@@ -243,6 +251,7 @@ def fold(schematic, extracted, top):
         body.append(line)
         if line.lower().startswith(".subckt") and line.split()[1] == top:
             body.append(f"* {sum(len(group) for group in fingers.values())} MOS fingers folded into {len(folded)} instances")
+            body.extend(f"* {line}" for line in counts)
             body.extend(folded)
             if ties:
                 body.append("* merged through the substrate, kept as names")

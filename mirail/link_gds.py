@@ -260,8 +260,12 @@ def report(link):
 
 
 def write_wells(link, path, gds):
-    """The include file of the glink bench: each well's area in um2 and perimeter in um."""
-    lines = [f"* n-wells of the ground link, measured from {Path(gds).relative_to(ROOT)} by layout/ground_link.py"]
+    """The include file of the glink bench: each well's area in um2 and perimeter in um.
+
+    These are the units of the kit's dsub_2kv_mod, whose diodevdd_2kv passes its own n-well of
+    224.96 um2 and 81.12 um as sub_A and sub_P.
+    """
+    lines = [f"* n-wells of the ground link measured from {Path(gds).name} (python3 -m mirail.link_gds), um2 and um"]
     for name, well in sorted(link.wells.items()):
         key = name.lower()
         lines.append(f".param well_{key}_area={well.area_um2:.6g} well_{key}_perimeter={well.perimeter_um:.6g}")
@@ -272,6 +276,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mirail.link_gds")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--cell", type=Path, default=sizing.CELL, help="the link's netlist, for its size")
+    parser.add_argument("--wells", type=Path, help="write the wells' include file of the glink bench here")
     options = parser.parse_args(argv)
     try:
         link = measure(options.gds, Path(options.cell).read_text())
@@ -281,7 +286,11 @@ def main(argv=None):
     report(link)
     for failure in link.failures:
         print(f"FAIL {failure}")
-    return 1 if link.failures else 0
+    if link.failures:
+        return 1
+    if options.wells:
+        write_wells(link, options.wells, options.gds)
+    return 0
 
 
 if __name__ == "__main__":

@@ -110,6 +110,20 @@ def test_a_copy_short_fails(cases, tmp_path):
         fold(cases / "fold" / "link.spice", short, "link")
 
 
+def test_copies_are_counted_exactly(cases, tmp_path):
+    text = fold(cases / "fold" / "link.spice", cases / "fold" / "link_extracted.spice", "link")
+    assert "* xa1: 3 fingers as m=3" in text and "* xa2: 2 fingers as m=2" in text
+
+    # four copies asked and three fingers drawn, one twice as wide, so the width agrees and the count does not
+    schematic = tmp_path / "link.spice"
+    schematic.write_text((cases / "fold" / "link.spice").read_text().replace("m=3", "m=4"))
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text((cases / "fold" / "link_extracted.spice").read_text().replace(
+        "X2 mid mid a a sg13_hv_pmos ad=5p pd=20u as=5p ps=20u w=10u", "X2 mid mid a a sg13_hv_pmos ad=5p pd=20u as=5p ps=20u w=20u"))
+    with pytest.raises(FoldError, match="3 fingers drawn, 4 in the schematic"):
+        fold(schematic, extracted, "link")
+
+
 def test_a_fractional_m_fails(cases, tmp_path):
     schematic = tmp_path / "link.spice"
     schematic.write_text((cases / "fold" / "link.spice").read_text().replace("m=3", "m=2.5"))

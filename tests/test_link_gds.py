@@ -204,6 +204,37 @@ def test_wells_include_names_every_well(tmp_path, loose):
         assert f".param well_{name}_area=360 well_{name}_perimeter=76" in text
 
 
+def test_command_line_writes_the_wells_of_a_link_that_passes(tmp_path, monkeypatch):
+    gds_path, netlist = link(tmp_path), tmp_path / "link.spice"
+    netlist.write_text(cell())
+    target = tmp_path / "wells.spice"
+    arguments = [str(gds_path), "--cell", str(netlist), "--wells", str(target)]
+
+    monkeypatch.setattr(link_gds, "LINK_BUDGET_OHM", PATH_OHM / 2 * 0.99)
+    assert link_gds.main(arguments) == 1
+    assert not target.exists()
+
+    monkeypatch.setattr(link_gds, "LINK_BUDGET_OHM", PATH_OHM / 2 * 1.01)
+    assert link_gds.main(arguments) == 0
+    lines = target.read_text().splitlines()
+    assert lines[0].startswith("* ") and "um2 and um" in lines[0]
+    assert lines[1:] == [f".param well_{name}_area=360 well_{name}_perimeter=76" for name in ("a1", "a2", "b1", "b2")]
+
+
+# build/gds/ground_link_wells.spice comes from make gds, which make pytest runs first
+def test_built_wells_are_the_drawn_meshes():
+    from layout import ground_link as drawn
+
+    include = ROOT / "build" / "gds" / "ground_link_wells.spice"
+    size = sizing.cell_size(sizing.CELL.read_text())
+    width, height = (side + 2 * drawn.WELL_MARGIN for side in sizing.mesh_um(size))
+    found = dict(re.findall(r"(well_\w+)=(\S+)", include.read_text()))
+    assert len(found) == 8
+    for name in ("a1", "a2", "b1", "b2"):
+        assert float(found[f"well_{name}_area"]) == pytest.approx(width * height, rel=1e-5)
+        assert float(found[f"well_{name}_perimeter"]) == pytest.approx(2 * (width + height), rel=1e-5)
+
+
 def test_benches_carry_the_budget_on_both_sides():
     budget = f"R={link_gds.LINK_BUDGET_OHM:g}"
     for bench in ("glink", "hbm_vdda_gndd", "hbm_vddd_gndd", "scheme"):
