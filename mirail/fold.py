@@ -133,6 +133,14 @@ def merge_wires(leaves):
     return find
 
 
+def copies(parameters):
+    """The kit's multiplier m of a MOS instance, 1 when it is not given."""
+    count = number(parameters.get("m", "1"))
+    if count < 1 or count != int(count):
+        raise FoldError(f"m={parameters['m']} is not a whole number of copies")
+    return int(count)
+
+
 def key_of(model, nodes, parameters, net):
     drain, gate, source, bulk = (net(node) for node in nodes)
     return model, round(number(parameters["l"]) * 1e9), gate, bulk, tuple(sorted((drain, source)))
@@ -187,14 +195,22 @@ def fold(schematic, extracted, top):
     for key in fingers:
         if key not in wanted:
             raise FoldError(f"extracted {key[0]} with gate {key[2]}, bulk {key[3]} and {key[4]} has no schematic instance")
-    folded = []
+    folded, counts = [], []
     for key, instances in wanted.items():
         if key not in fingers:
             raise FoldError(f"{instances[0][0]} has no extracted finger with gate {key[2]}, bulk {key[3]} and {key[4]}")
         drawn = sum(number(parameters["w"]) for _, parameters in fingers[key])
-        asked = sum(number(parameters["w"]) for _, _, _, parameters in instances)
+        asked = sum(number(parameters["w"]) * copies(parameters) for _, _, _, parameters in instances)
         if abs(drawn - asked) > 0.01 * asked:
             raise FoldError(f"{key[0]} with gate {key[2]} and {key[4]}: {drawn * 1e6:.2f} um drawn, {asked * 1e6:.2f} um in the schematic")
+
+        # Copies made with m are counted exactly, since 1% of 909 fingers hides nine missing ones.
+        if any(copies(parameters) > 1 for *_, parameters in instances):
+            made = {name: (copies(parameters), int(number(parameters.get("ng", "1")))) for name, _, _, parameters in instances}
+            expected = sum(count * fingers_each for count, fingers_each in made.values())
+            if len(fingers[key]) != expected:
+                raise FoldError(f"{instances[0][0]}: {len(fingers[key])} fingers drawn, {expected} in the schematic")
+            counts.extend(f"{name}: {count * fingers_each} fingers as m={count}" for name, (count, fingers_each) in made.items())
 
         # junction area and perimeter on each net, shared out by width
         area, perimeter = defaultdict(float), defaultdict(float)
@@ -202,15 +218,16 @@ def fold(schematic, extracted, top):
             for side, node in (("d", nodes[0]), ("s", nodes[2])):
                 area[net(node)] += number(parameters.get(f"a{side}", "0"))
                 perimeter[net(node)] += number(parameters.get(f"p{side}", "0"))
+        # an instance written with the kit's m takes m shares, and its own ad and as are one copy's
         users = defaultdict(float)
         for _, nodes, _, parameters in instances:
             for node in (nodes[0], nodes[2]):
-                users[node] += number(parameters["w"])
+                users[node] += number(parameters["w"]) * copies(parameters)
         for name, nodes, cell, parameters in instances:
             share = lambda node: number(parameters["w"]) / users[node]
             drain, source = nodes[0], nodes[2]
             nodes = [extracted_name(node) for node in nodes]
-            sizes = " ".join(f"{key}={parameters[key]}" for key in ("w", "l", "ng") if key in parameters)
+            sizes = " ".join(f"{key}={parameters[key]}" for key in ("w", "l", "ng", "m") if key in parameters)
             folded.append(f"{name} {' '.join(nodes)} {cell} {sizes} "
                           f"ad={area[drain] * share(drain):.4g} pd={perimeter[drain] * share(drain):.4g} "
                           f"as={area[source] * share(source):.4g} ps={perimeter[source] * share(source):.4g}")
@@ -234,6 +251,7 @@ def fold(schematic, extracted, top):
         body.append(line)
         if line.lower().startswith(".subckt") and line.split()[1] == top:
             body.append(f"* {sum(len(group) for group in fingers.values())} MOS fingers folded into {len(folded)} instances")
+            body.extend(f"* {line}" for line in counts)
             body.extend(folded)
             if ties:
                 body.append("* merged through the substrate, kept as names")

@@ -78,6 +78,59 @@ def test_missing_inputs_fail(cases, tmp_path):
     assert not (tmp_path / "out.spice").exists()
 
 
+# the kit's multiplier: three and two fingers become one line each with m
+
+def test_fingers_become_one_line_with_m(cases, tmp_path):
+    target = tmp_path / "link_folded.spice"
+    assert main([str(cases / "fold" / "link.spice"), str(cases / "fold" / "link_extracted.spice"), str(target)]) == 0
+    found = devices(target.read_text())
+    # the wells' ntap1 ties stay as lines that keep the schematic's well names
+    assert sorted(found) == ["xa1", "xa2", "xt1", "xt2"]
+    assert found["xt1"][1:4] == ["well1", "a", "ntap1"]
+    assert found["xa1"][1:6] == ["mid", "mid", "a", "a", "sg13_hv_pmos"]
+    assert parameter(found["xa1"], "m") == 3
+    assert parameter(found["xa1"], "w") == pytest.approx(10e-6)
+    assert parameter(found["xa2"], "m") == 2
+
+
+def test_junction_areas_are_one_copy_each(cases):
+    found = devices(fold(cases / "fold" / "link.spice", cases / "fold" / "link_extracted.spice", "link"))
+    # 3, 4 and 5 um2 of drain area shared by three copies
+    assert parameter(found["xa1"], "ad") == pytest.approx(4e-12)
+    assert parameter(found["xa1"], "as") == pytest.approx(4e-12)
+    assert parameter(found["xa2"], "ad") == pytest.approx(2e-12)
+    assert parameter(found["xa2"], "ps") == pytest.approx(30e-6)
+
+
+def test_a_copy_short_fails(cases, tmp_path):
+    text = (cases / "fold" / "link_extracted.spice").read_text()
+    short = tmp_path / "extracted.spice"
+    short.write_text("\n".join(line for line in text.splitlines() if not line.startswith("X2 ")))
+    with pytest.raises(FoldError, match="20.00 um drawn, 30.00 um"):
+        fold(cases / "fold" / "link.spice", short, "link")
+
+
+def test_copies_are_counted_exactly(cases, tmp_path):
+    text = fold(cases / "fold" / "link.spice", cases / "fold" / "link_extracted.spice", "link")
+    assert "* xa1: 3 fingers as m=3" in text and "* xa2: 2 fingers as m=2" in text
+
+    # four copies asked and three fingers drawn, one twice as wide, so the width agrees and the count does not
+    schematic = tmp_path / "link.spice"
+    schematic.write_text((cases / "fold" / "link.spice").read_text().replace("m=3", "m=4"))
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text((cases / "fold" / "link_extracted.spice").read_text().replace(
+        "X2 mid mid a a sg13_hv_pmos ad=5p pd=20u as=5p ps=20u w=10u", "X2 mid mid a a sg13_hv_pmos ad=5p pd=20u as=5p ps=20u w=20u"))
+    with pytest.raises(FoldError, match="3 fingers drawn, 4 in the schematic"):
+        fold(schematic, extracted, "link")
+
+
+def test_a_fractional_m_fails(cases, tmp_path):
+    schematic = tmp_path / "link.spice"
+    schematic.write_text((cases / "fold" / "link.spice").read_text().replace("m=3", "m=2.5"))
+    with pytest.raises(FoldError, match="whole number"):
+        fold(schematic, cases / "fold" / "link_extracted.spice", "link")
+
+
 def test_thin_oxide_fingers_fold_apart_from_thick_oxide(cases, tmp_path):
     # no --top: the cell is named by the schematic's file
     output = tmp_path / "folded.spice"
