@@ -60,6 +60,7 @@ FOLDED := $(FOLDED_BLOCKS:%=build/extracted/%_folded.spice) build/extracted/reve
 CELLS_esd_clamp := $(wildcard cells/esd_*.spice)
 CELLS_esd12_clamp := $(wildcard cells/esd12_*.spice)
 CELLS_reverse_diode := cells/reverse_diode.spice
+CELLS_ground_link := cells/ground_link.spice
 
 .PRECIOUS: build/gds/%.gds build/extracted/%_folded.spice
 .SECONDEXPANSION:
