@@ -195,8 +195,8 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
    * - 37
      - Review case 18: the drawn link's four n-wells sit in a substrate tied to GNDA on one side and GNDD on the other. At a 0.3 V offset and 125 C the wells on the lower ground are forward-biased against the substrate, and neither the schematic nor a capacitance-only extraction holds these junctions, so an extracted leakage figure would read as the drawn block's.
      - medium
-     - LINK_FIX
-     - LINK_RUN
+     - The leakage row stays the link's devices, as the specification words it. The glink bench prints each drawn well's junction, the kit's n-well-to-substrate diode (dsub_2kv_mod) at the 67,514 um2 and 1039.4 um of each well measured from the GDS (build/gds/ground_link_wells.spice), with the substrate at GNDA and then at GNDD. At +0.3 V and 125 C the well of B1, on GNDD, takes 6.5 mA from a substrate at GNDA and the four wells 6.64 mA, against 1.80 uA through the link's devices; with the substrate at GNDD the wells draw about 3.1 uA reversed (extracted link). The datasheet's placement section says that the offset drives current through the substrate between the grounds' taps. Note doc/notes/ground-link-well-junctions.md.
+     - glink bench at every corner, its figures ``junction_WELL_sub_GROUND_ua`` and ``junctions_sub_GROUND_ua``; row link_leakage in ``signoff run signoff/ground_link.toml``; tests/test_glink_figures.py; doc/datasheet.md, placement.
    * - 38
      - Found while drawing esd12_clamp: the last gate contact of every thin-oxide device at L = 0.13 um lay off Metal1 (Cnt.h, M1.c, M1.c1), because the shared row drawer's gate bar ended at the edge of a gate narrower than a contact.
      - medium
@@ -232,5 +232,10 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - high
      - A lag the gate does not need is kept at the shortest of its range. The worst matrix errors are 0.26 to 0.91 % of peak and 5.6 to 6.9 % of oxide over the four corners. Note doc/notes/model-vddd-lag-unfitted.md.
      - model bench at every corner, rows model_matrix_peak and model_matrix_oxide; tests/test_model_lag.py.
+   * - 45
+     - Found while drawing the link: Magic takes about 200 s to extract it, because signoff flattens the GDS and the tile's 2.6 million contacts and vias reach Magic one by one, so every run that holds the link pays that time.
+     - low
+     - Not changed. The cuts are set by the wiring budget: each string is 76.7 mohm against the 80 mohm that the benches carry, and halving Via2 to Via4 would give 80.6 mohm. ``make gds folded`` ends in about five minutes. Note doc/notes/ground-link-extraction-time.md.
+     - ``make gds folded``; the CI time of ``.ci/run``.
 
 Cases that the reviewers worked and that held: the HBM peak of 1.29 A and 1.28 A in the clamp at the current peak, the stack-up at the current peak, Mn's width at ss_hot, the gate charge and Mp's size, the RC range, the ramp lag and ramp current, standby at tt, the oxide voltage at the current peak, the ground-link leakage cap and the CI time. The ground link's 3.5 V at 1.29 A did not hold once simulated with the kit's model (doc/notes/ground-link-stress-voltage.md).

@@ -109,7 +109,7 @@ RESULTS = [
     ("Standby current at the corner (uA)", "at most 1 (tt, 3.3 V, 27 C), 5 (ff_hot, 3.3 V)", "standby", "idd_ua",
      None),
     ("Level-shifter oxide, +2 kV VDDA to GNDD (V)", "at most 8.0", "hbm_vdda_gndd", "ls_vox_max_v",
-     "model_vdda_gndd_pos_ls_vox_max_v"),
+     "model_vdda_gndd_pos_thick_oxide_v"),
     ("Ground-link current at 0.3 V offset (uA)", "at most 2 (ff_hot)", "glink", "ileak_ua", None),
     ("Loop phase margin, worst over det and tail (deg)", "at least 45", "loop", "phase_margin_deg", None),
     ("Powered 2 kV peak behind 1 uH (V)", "at most 5.0 (project)", "recovery", "powered_peak_v",

@@ -13,8 +13,8 @@ mirail is a whole-chip ESD power-rail clamp for IHP SG13G2. It protects a chip w
 | esd12_clamp | gndd | the GNDD rail, at most 40 mohm of wiring from the clamp's sources |
 | reverse_diode | rail | VDDA beside esd_clamp, or VDDD beside esd12_clamp, at most 40 mohm away |
 | reverse_diode | ground | GNDA beside esd_clamp, or GNDD beside esd12_clamp, at most 40 mohm away |
-| ground_link | gnda | the GNDA rail, at most 40 mohm of wiring |
-| ground_link | gndd | the GNDD rail, at most 40 mohm of wiring |
+| ground_link | gnda | the GNDA rail, on a strap of its own width |
+| ground_link | gndd | the GNDD rail, on a strap of its own width |
 
 Each clamp draws nothing from the other domain. A chip takes one esd_clamp and one reverse_diode on VDDA, one esd12_clamp and one reverse_diode on VDDD, and one ground_link.
 
@@ -40,6 +40,14 @@ Every figure comes from one of three netlists. The schematic column is {{schemat
 
 The ramp and recovery rows are taken at 3.6 V. The standby row's limit applies at tt and ff_hot, and the link's at ff_hot. The model gives no standby or link leakage figure of its own, and it leaves out the loop's small-signal dynamics.
 
+The main curve is the 2 kV stress at the four corners, with the model at tt dashed:
+
+![+2 kV HBM at the corners](datasheet_hbm.png)
+
+On a power-on ramp the clamp current peaks where VDDA passes 0.6 to 1.1 V and the chain has little gain:
+
+![power-on ramp](datasheet_ramp.png)
+
 ### VDDD
 
 The specification sets no limit for the 1.2 V domain. The thin-oxide limit of 2.9 V keeps the specification's ratio of 8.0 V to VDDA's 3.6 V on VDDD's 1.32 V, and the other limits repeat the VDDA ones. The model's VDDD figures come from the same model bench, whose stress runs hbm_vddd_gndd on the model and on the transistors.
@@ -51,14 +59,6 @@ The thin oxide of the stress is the worst over the whole record, turn-on include
 The VDDD pad under the +2 kV stress, at the four corners and on the model at tt. The pad sits above the rail by the 0.5 ohm bus, and the thin oxide sees the rail:
 
 ![+2 kV HBM on VDDD at the corners](datasheet_hbm_vddd.png)
-
-The main curve is the 2 kV stress at the four corners, with the model at tt dashed:
-
-![+2 kV HBM at the corners](datasheet_hbm.png)
-
-On a power-on ramp the clamp current peaks where VDDA passes 0.6 to 1.1 V and the chain has little gain:
-
-![power-on ramp](datasheet_ramp.png)
 
 ## Clamp-voltage budget
 
@@ -92,7 +92,7 @@ The Verilog-A model under model/ has one module a block, and esd12_clamp takes t
 
 {{model_fit}}
 
-The model runs what the transistors cannot afford in CI: 1 ms power-on ramps, and the whole-chip matrix at every corner beside the transistors. Its 0.1 ms ramp current is {{ratio_low}} to {{ratio_high}} times the transistors' over both clamps and the four corners, and the ratio stands beside each 1 ms figure below. The 1 ms figure can be trusted to that factor and no closer: the model leaves out the chain's transition current at low supply, which is where both clamps draw their ramp current. Each clamp's worst 1 ms figure divided by its own lowest ratio is at most {{ramp_bound}} uA, against the 20 uA of the rows model_ramp_1ms and model_vddd_ramp_1ms.
+The model runs what the transistors cannot afford in CI: 1 ms power-on ramps, and the whole-chip matrix at every corner beside the transistors. Its 0.1 ms ramp current is {{ratio_low}} to {{ratio_high}} times the transistors' over both clamps and the four corners, and the ratio stands beside each 1 ms figure below. The 1 ms figure can be trusted to that factor and no closer, since the model's ramp current departs from the transistors' for the reasons under the limits of the models below. Each clamp's worst 1 ms figure divided by its own lowest ratio is at most {{ramp_bound}} uA, against the 20 uA of the rows model_ramp_1ms and model_vddd_ramp_1ms.
 
 {{ramps}}
 
@@ -128,9 +128,9 @@ The figures assume the following around the IP:
 | VDDD bus from pad to clamp | 0.5 ohm |
 | on-chip decoupling on VDDA | 50 pF |
 | on-chip decoupling on VDDD | 20 pF |
-| wiring of each clamp's array | at most 40 mohm a net (drawn, measured from the GDS: esd_clamp 31.0 mohm vdda and 27.4 mohm gnda, esd12_clamp 26.7 mohm vddd and 22.2 mohm gndd) |
-| wiring of each reverse diode | at most 40 mohm a side (drawn: 19.7 mohm rail, 24.6 mohm ground) |
-| wiring of the ground link | at most 40 mohm from each ground to the block, on top of its own wiring and n-well taps, which its cell carries |
+| wiring of each clamp's array | at most 40 mohm a net (drawn, measured from the GDS by `python3 -m mirail.gds`: esd_clamp 31.0 mohm vdda and 27.4 mohm gnda, esd12_clamp 26.7 mohm vddd and 22.2 mohm gndd) |
+| wiring of each reverse diode | at most 40 mohm a side (drawn: 19.7 mohm rail, 24.6 mohm ground, `make gds`) |
+| wiring of the ground link | 40 mohm on each side, which its own straps and n-well taps take up: 76.7 mohm for each string against the 80 mohm (`python3 -m mirail.link_gds`), so the chip's straps to the block add to it |
 | substrate | tied to GNDA around the VDDA blocks and to GNDD around the VDDD blocks; every n+ area within 20 um of a tie (LU.b) |
 | the level shifter | 20 fF on each output, an hv inverter behind each |
 
@@ -140,7 +140,7 @@ A ground offset does not drive the link alone. The substrate is tied to GNDA on 
 
 {{junctions}}
 
-The substrate's own resistance between the two grounds' taps depends on the chip's floorplan, which the IP does not set, so its current is the integrator's to budget.
+With the substrate at GNDA, the well of B1, which is tied to GNDD, is forward-biased by the whole offset, and at 125 C it carries milliamperes where the link's devices carry microamperes. With the substrate at GNDD these wells are reverse-biased, but an offset of the other sign then forward-biases the well of A1, B1's mirror on GNDA, in the same way (by the link's symmetry; the bench runs the +0.3 V offset alone), so no placement of the link avoids it for both signs. The substrate's own resistance between the two grounds' taps depends on the chip's floorplan, which the IP does not set, so this current is the integrator's to budget.
 
 ## Limits of the models
 
@@ -151,6 +151,6 @@ The substrate's own resistance between the two grounds' taps depends on the chip
 - Neither the schematic nor a capacitance-only extraction holds the link's n-well junctions to the substrate. The glink bench prints them beside the leakage row (placement above).
 - The behavioural model is valid only at the corner it was fitted at.
 - The model's chain has one lag, fitted to its fast turn-on, while the transistor chain releases slowly through its Miller capacitor. The model therefore releases the unpowered stress 0.3 to 0.6 us early, after chattering for about 0.3 us, and its rail after 0.5 us reads up to 0.7 V high (see the results table). Peaks at the stress-current peak are not affected.
-- The model's ramp current leaves out the chain's transition current at low supply and reads below the transistors' at tt, ss_cold and ss_hot. At ff_hot the switch's smooth tail leaves a small current through the chain's output stage near 3.6 V, and the model reads above them.
+- The model's ramp current leaves out the chain's transition current at low supply and reads below the transistors' at tt, ss_cold and ss_hot. At ff_hot the VDDA switch's smooth tail leaves a small current through the chain's output stage near 3.6 V, and the model reads above them. The VDDD model reads below the transistors at every corner (ramp table).
 - The model's level shifter holds the latch state of its card, and every matrix case runs in both states and takes the worse. The split of the ground link's current between its two strings is not physical at tt and ss_cold, although their sum is.
 - The model's whole chip starts its stress transients from every node at 0 V, because at -40 C it found no operating point (doc/notes/model-operating-point-cold.md). Its VDDD chain's lag is the shortest of its range, because the gate's time after a fast edge is set by the output stage (doc/notes/model-vddd-lag-unfitted.md).
