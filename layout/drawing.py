@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -172,9 +173,14 @@ def make_devices(block, wanted):
     folder = BUILD / block
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "devices.json").write_text(json.dumps(wanted, indent=1))
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "devices.py"), "-rd", f"variants={folder / 'devices.json'}"],
-                   check=True, env=environment, stdout=subprocess.DEVNULL)
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+    # folder and deletes them after loading, so two KLayouts started together (make -j) take each
+    # other's files away. Each run gets a temporary folder of its own.
+    with tempfile.TemporaryDirectory(prefix="pcells_") as scratch:
+        environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
+                           TMPDIR=scratch)
+        subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "devices.py"), "-rd",
+                        f"variants={folder / 'devices.json'}"], check=True, env=environment, stdout=subprocess.DEVNULL)
 
 # tap rings
 
