@@ -210,7 +210,7 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
    * - 40
      - Found while drawing the reverse diode: Magic, which ``signoff extract`` runs, has no device for the kit's diodevss_2kv, so its netlist of the drawn cell holds the metal's capacitance and no diode.
      - medium
-     - Our own extraction stands in: the kit's device with the nets the GDS's metal joins to its pins, and Magic's wiring capacitance (mirail/diode_extraction.py, ``make folded``). It is listed in signoff/pending as a tool item. The turned-diode fault is built through the layout and caught (0.156 A at tt).
+     - Our own extraction stands in: the kit's device with the nets the GDS's metal joins to its pins, and Magic's wiring capacitance (mirail/diode_extraction.py, ``make folded``). It is listed in signoff/pending as a tool item. The turned-diode fault is built through the layout and caught: the VDDD clamp's current at the stress-current peak falls to 0.037 to 0.097 A over the four corners (``signoff run signoff/mirail.toml``, faults).
      - ``signoff run signoff/reverse_diode.toml``, row reverse_rail at every corner; tests/test_diode_extraction.py; tests/faults/reverse_diode_turned_round.patch.
    * - 41
      - Found while carrying the model to VDDD: its chain's lag was timed on a gate level of 1 V, which lies on esd12_clamp's gate plateau, and the fit ran the lag to its lower bound with 3.2 ns of error left.
