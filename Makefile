@@ -67,14 +67,15 @@ CELLS_ground_link := cells/ground_link.spice
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/drawing.py layout/devices.py mirail/gds.py $$(CELLS_$$*) $(VENV)/.done
+DRAWING := layout/drawing.py layout/devices.py mirail/gds.py $(VENV)/.done
+
+build/gds/%.gds: layout/%.py $(DRAWING) $$(CELLS_$$*)
 	$(VENV)/bin/python layout/$*.py
 
 # the link's script measures its GDS and writes the wells' include file of the glink bench with it
-build/gds/ground_link.gds: mirail/link_gds.py mirail/sizing/ground_link.py
-
-build/gds/ground_link_wells.spice: build/gds/ground_link.gds
-	$(VENV)/bin/python -m mirail.link_gds $< --wells $@
+build/gds/ground_link.gds build/gds/ground_link_wells.spice &: layout/ground_link.py $(DRAWING) \
+		$(CELLS_ground_link) mirail/link_gds.py mirail/sizing/ground_link.py
+	$(VENV)/bin/python layout/ground_link.py
 
 folded: $(FOLDED)
 
