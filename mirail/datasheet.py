@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from mirail.measure import WaveformError, read_waveform  # noqa: E402
 from mirail import matrix as chip_matrix  # noqa: E402
+from mirail.figures.glink import WELLS  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
@@ -62,7 +63,9 @@ def read_figures(run):
             raise DatasheetError(f"{folder}: the run printed no figure")
         # The loop runs at two tail currents a corner, and only its margins are quoted, so the smaller
         # of the two is kept.
-        figures[(folder.parent.name, folder.name)] = values
+        # a bench run at more than one point (a supply, a tail current) also keeps each point apart
+        if folder.name != corner:
+            figures[(folder.parent.name, folder.name)] = values
         key = (folder.parent.name, corner)
         if key in figures:
             values = {name: min(figures[key].get(name, x), x) for name, x in values.items()}
@@ -286,9 +289,6 @@ def thin_budget(clamp_run, extracted):
                   "limit (V)", "margin of the rail (V)"], rows)
 
 
-WELLS = ("a1", "a2", "b1", "b2")
-
-
 def junctions(extracted):
     """Each drawn well's junction to the substrate at +0.3 V of offset, substrate at GNDA and at GNDD."""
     rows = []
@@ -322,13 +322,13 @@ def powered(extracted):
                   "turn-on behind the lead (ns)"], rows)
 
 
-MODEL_FIT = [("k", "first-stage ratio at the corner supply", "k"),
-             ("R (kohm)", "detector resistor", "r"),
-             ("C (pF)", "detector capacitor", "c"),
-             ("tau (ns)", "chain lag", "tau"),
-             ("Mn scale", "current scale on the extracted path", "mn_path_scale"),
-             ("Mn path error (%)", "rms along the extracted path", "error_mn_path_rms")]
-SCALE = {"r": 1e-3, "c": 1e12, "tau": 1e9, "error_mn_path_rms": 100}
+# label, what, the model bench's figure with the clamp's prefix at {}, and the scale to the label's unit
+MODEL_FIT = [("k", "first-stage ratio at the corner supply", "fit_{}k", 1),
+             ("R (kohm)", "detector resistor", "fit_{}r", 1e-3),
+             ("C (pF)", "detector capacitor", "fit_{}c", 1e12),
+             ("tau (ns)", "chain lag", "fit_{}tau", 1e9),
+             ("Mn scale", "current scale on the extracted path", "fit_{}mn_path_scale", 1),
+             ("Mn path error (%)", "rms along the extracted path", "fit_error_{}mn_path_rms", 100)]
 # each clamp's prefix in the model bench's figures, and its two stress rows
 FIT_CLAMPS = (("esd_clamp", "", "lift_peak_error_pct", "peak_error_pct", "model_agreement"),
               ("esd12_clamp", "esd12_", "vddd_lift_peak_error_pct", "vddd_peak_error_pct", "model_vddd_agreement"))
@@ -337,8 +337,7 @@ FIT_CLAMPS = (("esd_clamp", "", "lift_peak_error_pct", "peak_error_pct", "model_
 def model_fit(extracted):
     rows = []
     for cell, prefix, lift, peak, row in FIT_CLAMPS:
-        names = [(label, about, f"fit_error_{prefix}{key[6:]}" if key.startswith("error_") else f"fit_{prefix}{key}",
-                  SCALE.get(key, 1)) for label, about, key in MODEL_FIT]
+        names = [(label, about, name.format(prefix), scale) for label, about, name, scale in MODEL_FIT]
         names += [("body term (%)", "model with Mb against the schematic core, peak", lift, 1),
                   ("peak error (%)", f"model against the transistors, +2 kV, row {row}", peak, 1)]
         for index, (label, about, name, scale) in enumerate(names):
