@@ -9,7 +9,6 @@ import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable
 
 import gdstk
 
@@ -315,7 +314,6 @@ class Clamp:
     segments: int = 4  # straight rppd segments of the detector in series
     caps: int = 2  # detector cmims, since the kit allows at most 5625 um2 in one
     gap: float = 2.0  # between rows: gate contacts of both rows and a body tap
-    cuts: Callable = draw_strap_cuts
 
 
 def draw_array(drawing, clamp):
@@ -368,7 +366,7 @@ def draw_array(drawing, clamp):
                 drawing.rect(level, x - 0.25, low, x + 0.25, high)
             straps[-1].append((x, net, bottom, top, middle, outward))
     array = {"straps": straps, "topvias": {rail: 0, ground: 0}}
-    clamp.cuts(drawing, array)
+    draw_strap_cuts(drawing, array)
 
     # body taps in every gap
     left, right = strips[0] - 2.05, strips[-1] + 1.45

@@ -36,32 +36,14 @@ ROWS, ROW_DEVICES = 8, 4
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from layout.drawing import CUT, Clamp, build  # noqa: E402
-
-
-def draw_cuts(drawing, array):
-    """Via1 to Via4 along every strap and its TopVia1 onto the bus over the row.
-
-    The same as drawing.draw_strap_cuts, kept here because the planted fault topvia_on_one_spot
-    patches this loop in this file."""
-    for row in array["straps"]:
-        for x, net, bottom, top, middle, outward in row:
-            for level in (1, 2, 3, 4):
-                drawing.cuts_in(level, x - 0.25, bottom, x + 0.25, top, f"{net}/{CUT[level][0]}")
-            # five TopVia1 a strip, between the bus edge over the row and the half gap
-            for j in range(5):
-                offset = 1.24 + 0.84 * j
-                y = middle + offset if outward else middle - offset - 0.42
-                drawing.rect("topvia1", x - 0.21, y, x + 0.21, y + 0.42)
-                drawing.rect(5, x - 0.31, y - 0.1, x + 0.31, y + 0.52)
-                array["topvias"][net] += 1
+from layout.drawing import Clamp, build  # noqa: E402
 
 
 def main():
     clamp = Clamp("esd_clamp", "vdda", "gnda", DRIVER, DETECTOR, ARRAY, ROWS, ROW_DEVICES,
-                  segments=DETECTOR_SEGMENTS, caps=DETECTOR_CAPS, cuts=draw_cuts)
+                  segments=DETECTOR_SEGMENTS, caps=DETECTOR_CAPS)
     # The GDS is written unmeasured: the planted fault topvia_on_one_spot must reach
-    # python3 -m mirail.gds through make gds, and a build that refused it would be no catch.
+    # python3 -m mirail.gds through its build, and a build that refused it would be no catch.
     return build(clamp, measure=False)
 
 
