@@ -175,6 +175,11 @@ def body_problems(core, ground="gnda"):
     return problems
 
 
+def cuts_ohm(counts):
+    """Resistance of {cut level: count}: the levels in series, every cut of a level in parallel, a level without cuts open."""
+    return sum(CUT_OHM[cut] / count if count else math.inf for cut, count in counts.items())
+
+
 def strap_resistance(core, net, strap):
     """Cut counts over one Metal1 strap, from the diffusion up to TopMetal1, and the strap's resistance.
 
@@ -185,7 +190,7 @@ def strap_resistance(core, net, strap):
     counts = {"Cont": (core.diffusion_contacts & footprint).merged().count()}
     for cut, _ in CUTS[:5]:
         counts[cut] = (core.shapes(net, cut) & footprint).count()
-    cut_ohm = sum(CUT_OHM[cut] / count if count else math.inf for cut, count in counts.items())
+    cut_ohm = cuts_ohm(counts)
 
     # contacts feed the strap all along its length, so it adds a third of its end-to-end resistance
     box = strap.bbox()
@@ -325,7 +330,7 @@ def stack_resistance(core, label, cuts=("Via2", "Via3", "Via4", "TopVia1")):
     series and every cut of a level in parallel."""
     net = core.net(label)
     counts = {cut: core.shapes(net, cut).count() for cut in cuts}
-    return counts, sum(CUT_OHM[cut] / count if count else math.inf for cut, count in counts.items())
+    return counts, cuts_ohm(counts)
 
 
 def main(argv=None):
