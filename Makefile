@@ -3,6 +3,7 @@
 PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-run-%)
 HBM_RUN := build/signoff/mirail.sim.hbm_vdda_gnda/spec/hbm_vdda_gnda/tt
 
 # signoff's post steps call python3, so the venv comes first on PATH
@@ -19,7 +20,7 @@ MISMATCH_CORNERS := tt ss_hot ff_hot
 MISMATCH_BENCHES := hbm_vdda_gnda ramp recovery ratio hbm_vddd_gndd ramp_vddd recovery_vddd ratio_vddd
 MISMATCH_SAMPLES := 100
 
-.PHONY: all setup hbm test pytest signoff tables sizes crossings mismatch fold datasheet-runs datasheet clean
+.PHONY: all setup hbm test pytest signoff pending $(SIGNOFF_RUNS) tables sizes crossings mismatch fold datasheet-runs datasheet clean
 
 all: test
 
@@ -35,18 +36,25 @@ hbm: setup folded
 	signoff sim signoff/mirail.toml hbm_vdda_gnda --corner tt --samples 0
 	$(VENV)/bin/python -m mirail.plot hbm $(HBM_RUN)/hbm_vdda_gnda.dat doc/hbm_vdda_gnda_tt.png --netlist "extracted core"
 
-test: pytest signoff
+# The pytest cases and every configuration run side by side: Magic takes minutes on the link in
+# each run that holds it, and mirail.toml's faults run the model bench again. Each one's output is
+# printed whole as it ends; a failure in any fails the target once all have ended.
+
+test: setup gds folded pending
+	@$(MAKE) --no-print-directory -O -j $(words pytest $(SIGNOFF_RUNS)) pytest $(SIGNOFF_RUNS)
 
 pytest: setup gds
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup gds folded
+signoff: setup gds folded pending
+	@$(MAKE) --no-print-directory -O -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+pending:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "== signoff/pending: what is open"; cat signoff/pending
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+
+$(SIGNOFF_RUNS): signoff-run-%: setup gds folded
+	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml
 
 # the drawn blocks, each by its own script layout/BLOCK.py, and the netlists their benches
 # simulate: Magic's, with its fingers folded back into the schematic's instances, or for the

@@ -1,7 +1,8 @@
 """The 2 kV stress matrix on the unpowered chip of benches/hbm_vdda_gndd.sp, every pair of pads.
 
 Run by signoff as a command bench (python3 -m mirail.matrix) in $SIGNOFF_DIR, once a corner, on
-the cells of $SIGNOFF_NETLIST. A failed simulation or measurement ends it with a non-zero status.
+the cells of $SIGNOFF_NETLIST, its cases side by side (mirail.model.spice.side_by_side). A failed
+simulation or measurement ends it with a non-zero status.
 """
 
 import re
@@ -221,10 +222,13 @@ def run(folder, out=print):
     folder = Path(folder)
     chip_lines = spice.header_lines()
     figures = {}
-    for case in CASES:
+
+    def timed(case):
         start = monotonic()
-        case_figures, oxides = run_case(case, folder / case, chip_lines)
-        out(f"{case} ({describe(case)}) took {monotonic() - start:.0f} s")
+        return run_case(case, folder / case, chip_lines), monotonic() - start
+
+    for case, ((case_figures, oxides), seconds) in zip(CASES, spice.side_by_side(timed, CASES)):
+        out(f"{case} ({describe(case)}) took {seconds:.0f} s")
         for key, value in case_figures.items():
             figures[f"{case}_{key}"] = value
         for kind in ("thick", "thin"):

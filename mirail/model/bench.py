@@ -307,12 +307,19 @@ def run(folder, out=print):
     partly = ", ".join(device.name for device in matrix.MODEL.partly_measured)
     left = ", ".join(device.name for device in matrix.MODEL.left_out)
     out(f"model oxide: gate to the terminals the model has only, for {partly}; not measured, for {left}")
+    # every case's runs, the model's in both states and the transistors', go side by side
+    def matrix_run(job):
+        case, label = job
+        if label is None:
+            return matrix.run_case(case, folder / "matrix_transistors" / case, transistors)
+        return matrix.run_case(case, folder / "matrix_model" / label.replace(" ", "_") / case, states[label],
+                               matrix.MODEL, osdi, initial_zero=True)
+
+    jobs = [(case, label) for case in matrix.CASES for label in (*states, None)]
+    results = dict(zip(jobs, spice.side_by_side(matrix_run, jobs)))
     for case in matrix.CASES:
-        runs = {label: matrix.run_case(case, folder / "matrix_model" / label.replace(" ", "_") / case, lines,
-                                       matrix.MODEL, osdi, initial_zero=True)
-                for label, lines in states.items()}
-        model, model_oxides = matrix.worse_of(runs)
-        reference, reference_oxides = matrix.run_case(case, folder / "matrix_transistors" / case, transistors)
+        model, model_oxides = matrix.worse_of({label: results[case, label] for label in states})
+        reference, reference_oxides = results[case, None]
         for key, value in model.items():
             figures[f"model_{case}_{key}"] = value
         for key, value in reference.items():

@@ -146,7 +146,8 @@ def worse_of(runs):
     keys = [set(figures) for figures, _ in runs.values()]
     if any(names != keys[0] for names in keys):
         raise ValueError("the runs of the case have different figures")
-    figures = {key: max((run[0][key] for run in runs.values()), key=abs) for key in keys[0]}
+    first = next(iter(runs.values()))[0]
+    figures = {key: max((run[0][key] for run in runs.values()), key=abs) for key in first}
     oxides = {}
     for kind in ("thick", "thin"):
         label = max(runs, key=lambda name: runs[name][1][kind][0].volts)

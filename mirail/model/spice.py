@@ -9,6 +9,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,10 @@ MODEL_DIR = ROOT / "model"
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # log lines that void a run even when ngspice exits 0
+# Independent runs of one bench (the stress matrix's cases) go side by side, this many at a time,
+# each an ngspice of one thread. A fixed count, so that a corner's runs load the machine alike.
+SIDE_BY_SIDE = 3
+
 FAILED = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation interrupted|singular matrix"
     r"|no such vector|could not find|unknown (model|subckt|device)|doAnalyses",
@@ -103,6 +108,21 @@ def run(deck_text, folder, name, osdi=(), kit=True):
     if failed:
         raise SimulationError(f"{deck}: '{failed.group(0).strip()}' in {log}")
     return text
+
+
+def side_by_side(function, items, workers=SIDE_BY_SIDE):
+    """function(item) for every item, up to workers at once; the results in the order of items.
+
+    At the first failure in the order of items, the runs not yet started are dropped, those
+    running are let end, and that failure is raised.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, item) for item in items]
+        for future in futures:
+            if future.exception() is not None:
+                pool.shutdown(cancel_futures=True)
+                break
+    return [future.result() for future in futures]
 
 
 def table(path, scale):

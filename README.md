@@ -148,7 +148,7 @@ Two commands do all set-up, including a Python venv in `build/venv`:
 | command | what it does |
 |---|---|
 | `make hbm` | draws and extracts every block, runs the +2 kV VDDA-to-GNDA stress at typical on the extracted core and writes `doc/hbm_vdda_gnda_tt.png` |
-| `make test` | draws and extracts every block, runs the pytest cases, then `signoff run` on every configuration in `signoff/` (esd_clamp.toml, esd12_clamp.toml, reverse_diode.toml and ground_link.toml for the drawn blocks, mirail.toml for the whole) |
+| `make test` | draws and extracts every block, then runs the pytest cases and `signoff run` on every configuration in `signoff/` (esd_clamp.toml, esd12_clamp.toml, reverse_diode.toml and ground_link.toml for the drawn blocks, mirail.toml for the whole) side by side, printing each one's output whole as it ends |
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, OpenVAF (the model), KLayout (its PCells draw the devices), Magic (extraction, through signoff), gdstk, SciPy and the klayout Python module (in requirements.txt), and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A row listed in `signoff/pending` under `mirail:` turns a miss into `SIGNOFF OPEN`; the project's own items there, which no signoff row judges, are printed by CI. `.ci/run` installs the Debian packages it needs and runs `make test`.
 
