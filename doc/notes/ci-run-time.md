@@ -30,3 +30,13 @@ At tt:
 |---|---|---|
 | model bench's matrix | 129 s | 51 s |
 | matrix bench | about 110 s | 35 s |
+
+`.ci/run` on a clean clone of the fix, with an empty HOME, took 26 min 14 s:
+
+| step | time |
+|---|---|
+| venv, drawing, extraction and folding | 4 min 51 s |
+| every configuration and pytest, side by side | 21 min 20 s |
+| of those, the last to end, mirail.toml | spec 11 min 11 s, faults 10 min 8 s |
+
+Run side by side, Magic on the link took longer: 5 min 2 s in ground_link.toml. The fault's model bench still runs two corners at a time. Its ss_cold pair is the longest, because under that fault the model's recovery alone takes 118 s.
