@@ -39,7 +39,6 @@ hbm: setup folded
 # The pytest cases and every configuration run side by side: Magic takes minutes on the link in
 # each run that holds it, and mirail.toml's faults run the model bench again. Each one's output is
 # printed whole as it ends; a failure in any fails the target once all have ended.
-
 test: setup gds folded pending
 	@$(MAKE) --no-print-directory -O -j $(words pytest $(SIGNOFF_RUNS)) pytest $(SIGNOFF_RUNS)
 

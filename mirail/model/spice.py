@@ -22,11 +22,11 @@ MODEL_DIR = ROOT / "model"
 # the kit's compact models, as its own start-up file loads them
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# log lines that void a run even when ngspice exits 0
 # Independent runs of one bench (the stress matrix's cases) go side by side, this many at a time,
 # each an ngspice of one thread. A fixed count, so that a corner's runs load the machine alike.
 SIDE_BY_SIDE = 3
 
+# log lines that void a run even when ngspice exits 0
 FAILED = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation interrupted|singular matrix"
     r"|no such vector|could not find|unknown (model|subckt|device)|doAnalyses",
