@@ -61,11 +61,11 @@ def read_figures(run):
                     values[match.group(1)] = float(match.group(2))
         if not values:
             raise DatasheetError(f"{folder}: the run printed no figure")
-        # The loop runs at two tail currents a corner, and only its margins are quoted, so the smaller
-        # of the two is kept.
         # a bench run at more than one point (a supply, a tail current) also keeps each point apart
         if folder.name != corner:
             figures[(folder.parent.name, folder.name)] = values
+        # The loop runs at two tail currents a corner, and only its margins are quoted, so the smaller
+        # of the two is kept.
         key = (folder.parent.name, corner)
         if key in figures:
             values = {name: min(figures[key].get(name, x), x) for name, x in values.items()}

@@ -26,17 +26,19 @@ def test_no_more_runs_at_once_than_the_workers():
     lock = threading.Lock()
     running = [0]
     most = [0]
+    pair = threading.Barrier(2)  # each run waits for a second one, so two are running at once
 
     def run(item):
         with lock:
             running[0] += 1
             most[0] = max(most[0], running[0])
+        pair.wait()
         with lock:
             running[0] -= 1
         return item
 
     assert spice.side_by_side(run, range(12), workers=2) == list(range(12))
-    assert 1 <= most[0] <= 2
+    assert most[0] == 2
 
 
 def test_the_first_failure_in_the_order_of_the_items_is_raised():

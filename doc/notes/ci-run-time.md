@@ -31,7 +31,7 @@ At tt:
 | model bench's matrix | 129 s | 51 s |
 | matrix bench | about 110 s | 35 s |
 
-`.ci/run` on a clean clone of the fix, with an empty HOME, took 26 min 14 s:
+`.ci/run` on a clean clone of the fix, with an empty HOME, took 26 min 14 s, and 24 min 43 s on a clean clone of the commit after it. The first run was timed step by step:
 
 | step | time |
 |---|---|
