@@ -237,5 +237,10 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - low
      - Not changed. The cuts are set by the wiring budget: each string is 76.7 mohm against the 80 mohm that the benches carry, and halving Via2 to Via4 would give 80.6 mohm. ``make gds folded`` ends in about five minutes. Note doc/notes/ground-link-extraction-time.md.
      - ``make gds folded``; the CI time of ``.ci/run``.
+   * - 46
+     - Fed through 1 ohm from a supply, the VDDA loop has under 45 deg at 300 mA, ss_cold and ss_hot.
+     - low
+     - None: no requirement is missed; the loop row names its stress tail current.
+     - recovery's powered stress, every corner.
 
 Cases that the reviewers worked and that held: the HBM peak of 1.29 A and 1.28 A in the clamp at the current peak, the stack-up at the current peak, Mn's width at ss_hot, the gate charge and Mp's size, the RC range, the ramp lag and ramp current, standby at tt, the oxide voltage at the current peak, the ground-link leakage cap and the CI time. The ground link's 3.5 V at 1.29 A did not hold once simulated with the kit's model (doc/notes/ground-link-stress-voltage.md).

@@ -46,7 +46,7 @@ Two columns, each naming its run. Schematic: `signoff sim signoff/mirail.toml BE
 | Ground-link current at 0.3 V offset | at most 2 uA | 1.80 uA, ff_hot | 1.80 uA, ff_hot | glink |
 | Whole circuit works, both clamps, typical | 1 | 1 | 1 | scheme |
 | Whole circuit works, both clamps | 1 | 1, every corner | 1, every corner | scheme |
-| Loop phase margin at 30 mA and 300 mA, det 0.5 to 3.6 V | at least 45 deg | 49.0 deg, ss_cold, 300 mA, det 2.4 V | the same (schematic blocks) | loop |
+| Loop phase margin at 30 mA and 300 mA of stress tail current, no supply, det 0.5 to 3.6 V | at least 45 deg | 49.0 deg, ss_cold, 300 mA, det 2.4 V | the same (schematic blocks) | loop |
 | Model against the extracted core, 2 kV peak | at most 10% | | 0.42% worst, tt (model bench) | model |
 | Model against the transistors, VDDD 2 kV peak (project) | at most 10% | | 0.38% worst, tt (model bench) | model |
 | Model against the transistors, twelve-case matrix, worst case (project) | peak at most 10%, oxide at most 20% | | 0.91% peak, ss_cold; 6.9% oxide, ss_hot | model |

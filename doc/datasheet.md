@@ -74,20 +74,20 @@ Every figure comes from one of three netlists. The schematic column is `make dat
 |  |  | ss_cold | 8.04e-07 | 8e-07 | not modelled |
 |  |  | ss_hot | 0.425 | 0.425 | not modelled |
 |  |  | ff_hot | 1.8 | 1.8 | not modelled |
-| Loop phase margin, worst over det and tail (deg) | at least 45 | tt | 49.5 | 49.5 | not modelled |
+| Loop phase margin, 30 mA and 300 mA of stress tail current, no supply, worst over det and tail (deg) | at least 45 | tt | 49.5 | 49.5 | not modelled |
 |  |  | ss_cold | 49 | 49 | not modelled |
 |  |  | ss_hot | 53.1 | 53.1 | not modelled |
 |  |  | ff_hot | 51.1 | 51.1 | not modelled |
 | Powered 2 kV peak behind 1 uH (V) | at most 5.0 (project) | tt | 6.14 | 6.38 | 6.42 |
-|  |  | ss_cold | 6.36 | 6.64 | 6.88 |
-|  |  | ss_hot | 6.58 | 6.8 | 6.63 |
+|  |  | ss_cold | 6.36 | 6.64 | 6.87 |
+|  |  | ss_hot | 6.58 | 6.8 | 6.62 |
 |  |  | ff_hot | 6.02 | 6.21 | 6.35 |
 | Switch-on in 10 ns: clamp release (us) |  | tt | 6.15 | 6.06 | 5.65 |
 |  |  | ss_cold | 4.53 | 4.47 | 4.13 |
 |  |  | ss_hot | 4.57 | 4.52 | 4.41 |
 |  |  | ff_hot | 8.78 | 8.69 | 10.2 |
 
-The ramp and recovery rows are taken at 3.6 V. The standby row's limit applies at tt and ff_hot, and the link's at ff_hot. The model gives no standby or link leakage figure of its own, and it leaves out the loop's small-signal dynamics.
+The ramp and recovery rows are taken at 3.6 V. The standby row's limit applies at tt and ff_hot, and the link's at ff_hot. The model gives no standby or link leakage figure of its own, and it leaves out the loop's small-signal dynamics. Fed from a supply through 1 ohm instead, as on a powered chip whose clamp fires, the VDDA loop at 300 mA has less than 45 deg of margin at ss_cold and ss_hot.
 
 The main curve is the 2 kV stress at the four corners, with the model at tt dashed:
 

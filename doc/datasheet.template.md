@@ -38,7 +38,7 @@ Every figure comes from one of three netlists. The schematic column is {{schemat
 
 {{results}}
 
-The ramp and recovery rows are taken at 3.6 V. The standby row's limit applies at tt and ff_hot, and the link's at ff_hot. The model gives no standby or link leakage figure of its own, and it leaves out the loop's small-signal dynamics.
+The ramp and recovery rows are taken at 3.6 V. The standby row's limit applies at tt and ff_hot, and the link's at ff_hot. The model gives no standby or link leakage figure of its own, and it leaves out the loop's small-signal dynamics. Fed from a supply through 1 ohm instead, as on a powered chip whose clamp fires, the VDDA loop at 300 mA has less than 45 deg of margin at ss_cold and ss_hot.
 
 The main curve is the 2 kV stress at the four corners, with the model at tt dashed:
 
